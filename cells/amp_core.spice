@@ -2,28 +2,28 @@
 + aop aon fbp fbn cmo cmc
 
 * INPUT CAPACITORS
-* Eight 1.36 pF units and one 1.03 pF unit a side give 11.87 pF, 3.1% over Cin = 12 Cf(mid), so the
+* Eight 1.49 pF units and one 0.65 pF unit a side give 12.6 pF, 3.1% over Cin = 12 Cf(mid), so the
 * typical channel, whose npn and Rx read 2.8% low, reads right at the mid code. The last unit sets
 * Cin in small steps.
 * Top plates face the amplifier inputs, so the bottom-plate parasitic loads the sensor side.
-XCinp0 inp sensor cap_cmim w=30u l=30u
-XCinp1 inp sensor cap_cmim w=30u l=30u
-XCinp2 inp sensor cap_cmim w=30u l=30u
-XCinp3 inp sensor cap_cmim w=30u l=30u
-XCinp4 inp sensor cap_cmim w=30u l=30u
-XCinp5 inp sensor cap_cmim w=30u l=30u
-XCinp6 inp sensor cap_cmim w=30u l=30u
-XCinp7 inp sensor cap_cmim w=30u l=30u
-XCinp8 inp sensor cap_cmim w=26.2u l=26.2u
-XCinn0 inn sref cap_cmim w=30u l=30u
-XCinn1 inn sref cap_cmim w=30u l=30u
-XCinn2 inn sref cap_cmim w=30u l=30u
-XCinn3 inn sref cap_cmim w=30u l=30u
-XCinn4 inn sref cap_cmim w=30u l=30u
-XCinn5 inn sref cap_cmim w=30u l=30u
-XCinn6 inn sref cap_cmim w=30u l=30u
-XCinn7 inn sref cap_cmim w=30u l=30u
-XCinn8 inn sref cap_cmim w=26.2u l=26.2u
+XCinp0 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp1 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp2 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp3 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp4 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp5 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp6 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp7 inp sensor cap_cmim w=31.5u l=31.5u
+XCinp8 inp sensor cap_cmim w=20.8u l=20.8u
+XCinn0 inn sref cap_cmim w=31.5u l=31.5u
+XCinn1 inn sref cap_cmim w=31.5u l=31.5u
+XCinn2 inn sref cap_cmim w=31.5u l=31.5u
+XCinn3 inn sref cap_cmim w=31.5u l=31.5u
+XCinn4 inn sref cap_cmim w=31.5u l=31.5u
+XCinn5 inn sref cap_cmim w=31.5u l=31.5u
+XCinn6 inn sref cap_cmim w=31.5u l=31.5u
+XCinn7 inn sref cap_cmim w=31.5u l=31.5u
+XCinn8 inn sref cap_cmim w=20.8u l=20.8u
 
 * AMPLIFIER
 Xota vdd vss ibias hold inp inn aop aon fbp fbn cmc ota
@@ -33,12 +33,14 @@ Xcmfb vdd vss ibias aop aon vcm cmo cmfb
 Xbankp vdd vss inn fbp vcm trim0 trim1 trim2 trim3 trim4 trim_bank
 Xbankn vdd vss inp fbn vcm trim0 trim1 trim2 trim3 trim4 trim_bank
 
-* OUTPUT CHOPPER
-Xchopper vdd vss chop aop aon outp outn chopper
+* OUTPUT FILTER
+* Outside the loop, each resistor and the 1 pF ADC load behind the chopper cut the output noise
+* band to about 250 kHz. The ADC side holds the demodulated level, so each clock edge leaves only
+* the amplifier's short settling glitch for the RC to smooth, well inside the 9.5 us to a sample.
+XRfiltp aop aopf vss rppd w=0.5u l=55u b=19 ; about 600 kOhm
+XRfiltn aon aonf vss rppd w=0.5u l=55u b=19
 
-* WIRES
-Cwsensor sensor vss 20f ; wire estimate
-Cwsref sref vss 20f ; wire estimate
-Cwaop aop vss 15f ; wire estimate
-Cwaon aon vss 15f ; wire estimate
+* OUTPUT CHOPPER
+Xchopper vdd vss chop aopf aonf outp outn chopper
+
 .ends amp_core

@@ -19,9 +19,4 @@ XMswapp_p outn chopb inp vdd sg13_lv_pmos w=4u l=0.13u
 XMswapn_n outp chopbuf inn vss sg13_lv_nmos w=2u l=0.13u
 XMswapp_n outp chopb inn vdd sg13_lv_pmos w=4u l=0.13u
 
-* WIRES
-Cwinp inp vss 5f ; wire estimate
-Cwinn inn vss 5f ; wire estimate
-Cwoutp outp vss 5f ; wire estimate
-Cwoutn outn vss 5f ; wire estimate
 .ends chopper

@@ -84,11 +84,4 @@ XCpulln firstp pulln cap_cmim w=26u l=26u
 XRpullp ibias pullp vss rppd w=0.5u l=35u b=9 ; 180 kOhm
 XRpulln ibias pulln vss rppd w=0.5u l=35u b=9
 
-* WIRES
-Cwinp inp vss 10f ; wire estimate
-Cwinn inn vss 10f ; wire estimate
-Cwfirstn firstn vss 5f ; wire estimate
-Cwfirstp firstp vss 5f ; wire estimate
-Cwoutp outp vss 10f ; wire estimate
-Cwoutn outn vss 10f ; wire estimate
 .ends ota

@@ -4,67 +4,59 @@
 * so the larger bottom-plate parasitic loads the amplifier output and the switches, never the virtual ground.
 
 * FIXED FEEDBACK CAPACITOR
-XCfixed0 vg fb cap_cmim w=10.1u l=10.1u ; six units of 155 fF give Cf0 = 0.928 pF, Cu/Cf0 = 0.0023
-XCfixed1 vg fb cap_cmim w=10.1u l=10.1u
-XCfixed2 vg fb cap_cmim w=10.1u l=10.1u
-XCfixed3 vg fb cap_cmim w=10.1u l=10.1u
-XCfixed4 vg fb cap_cmim w=10.1u l=10.1u
-XCfixed5 vg fb cap_cmim w=10.1u l=10.1u
+XCfixed0 vg fb cap_cmim w=10.4u l=10.4u ; six units of 164 fF give Cf0 = 0.983 pF, so the drawn step stays under 0.75 C
+XCfixed1 vg fb cap_cmim w=10.4u l=10.4u
+XCfixed2 vg fb cap_cmim w=10.4u l=10.4u
+XCfixed3 vg fb cap_cmim w=10.4u l=10.4u
+XCfixed4 vg fb cap_cmim w=10.4u l=10.4u
+XCfixed5 vg fb cap_cmim w=10.4u l=10.4u
 
 * BIT 0
-XCbit0u0 vg plate0 cap_cmim w=1.14u l=1.14u ; smallest MIM, Cu = 2.13 fF
+XCbit0u0 vg plate0 cap_cmim w=1.15u l=1.15u ; smallest square that meets MIM.f, Cu = 2.17 fF
 Xswitch0 vdd vss trim0 plate0 fb vcm trim_switch
 
 * BIT 1
-XCbit1u0 vg plate1 cap_cmim w=1.14u l=1.14u
-XCbit1u1 vg plate1 cap_cmim w=1.14u l=1.14u
+XCbit1u0 vg plate1 cap_cmim w=1.15u l=1.15u
+XCbit1u1 vg plate1 cap_cmim w=1.15u l=1.15u
 Xswitch1 vdd vss trim1 plate1 fb vcm trim_switch
 
 * BIT 2
-XCbit2u0 vg plate2 cap_cmim w=1.14u l=1.14u
-XCbit2u1 vg plate2 cap_cmim w=1.14u l=1.14u
-XCbit2u2 vg plate2 cap_cmim w=1.14u l=1.14u
-XCbit2u3 vg plate2 cap_cmim w=1.14u l=1.14u
+XCbit2u0 vg plate2 cap_cmim w=1.15u l=1.15u
+XCbit2u1 vg plate2 cap_cmim w=1.15u l=1.15u
+XCbit2u2 vg plate2 cap_cmim w=1.15u l=1.15u
+XCbit2u3 vg plate2 cap_cmim w=1.15u l=1.15u
 Xswitch2 vdd vss trim2 plate2 fb vcm trim_switch
 
 * BIT 3
-XCbit3u0 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u1 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u2 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u3 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u4 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u5 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u6 vg plate3 cap_cmim w=1.14u l=1.14u
-XCbit3u7 vg plate3 cap_cmim w=1.14u l=1.14u
+XCbit3u0 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u1 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u2 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u3 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u4 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u5 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u6 vg plate3 cap_cmim w=1.15u l=1.15u
+XCbit3u7 vg plate3 cap_cmim w=1.15u l=1.15u
 Xswitch3 vdd vss trim3 plate3 fb vcm trim_switch
 
 * BIT 4
-XCbit4u0 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u1 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u2 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u3 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u4 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u5 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u6 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u7 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u8 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u9 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u10 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u11 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u12 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u13 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u14 vg plate4 cap_cmim w=1.14u l=1.14u
-XCbit4u15 vg plate4 cap_cmim w=1.14u l=1.14u
+XCbit4u0 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u1 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u2 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u3 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u4 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u5 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u6 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u7 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u8 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u9 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u10 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u11 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u12 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u13 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u14 vg plate4 cap_cmim w=1.15u l=1.15u
+XCbit4u15 vg plate4 cap_cmim w=1.15u l=1.15u
 Xswitch4 vdd vss trim4 plate4 fb vcm trim_switch
 
-* WIRES
-Cwvg vg vss 10f ; wire estimate
-Cwfb fb vss 15f ; wire estimate, Cf0 bottom plate included
-Cwplate0 plate0 vss 1f ; wire estimate
-Cwplate1 plate1 vss 1f ; wire estimate
-Cwplate2 plate2 vss 2f ; wire estimate
-Cwplate3 plate3 vss 2f ; wire estimate
-Cwplate4 plate4 vss 3f ; wire estimate
 .ends trim_bank
 
 .subckt trim_switch vdd vss bit plate fb vcm
