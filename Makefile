@@ -27,10 +27,9 @@ reltol: all deps
 	signoff sim $(CONFIG) channel --corner tt --out build/reltol/base
 	signoff sim $(CONFIG) channel --corner tt --out build/reltol/tight -D reltol=1e-6
 
-# The channel at the crossings of the corners that CI does not run.
+# Each block's shortest bench and the channel at the crossings of the corners, outside CI.
 crossings: all deps
-	signoff sim $(CONFIG) channel --corner ss_cold --at temp=80 --out build/crossings/ss_hot
-	signoff sim $(CONFIG) channel --corner ff_hot --at temp=-20 --at vdd=1.08 --out build/crossings/ff_cold
+	signoff run crossings/crossings.toml
 
 clean:
 	rm -rf build

@@ -9,7 +9,7 @@ from . import reading, stability
 RAMP_END = 10e-6
 STARTUP_COMMON_MODE = 10e-3
 STARTUP_DIFFERENTIAL = 0.4
-LOOPS = {"pm_dm_deg": ("loop_dm_hold0.txt", "loop_dm_hold1.txt"), "pm_cm_deg": ("loop_cm.txt",)}
+LOOPS = {"pm_dm_deg": ("loop_dm_hold0.txt", "loop_dm_hold1.txt"), "pm_cm_deg": ("loop_cm_hold0.txt", "loop_cm_hold1.txt")}
 
 
 def run_folder():
@@ -37,7 +37,7 @@ def channel(folder):
 
 
 def margins(folder):
-    """The lowest margin of each loop's runs, with hold open and closed for the differential loop."""
+    """The lowest margin of each loop over its runs with hold open and closed."""
     for figure, files in LOOPS.items():
         found = []
         for name in files:

@@ -42,6 +42,11 @@ Cadc_n outn 0 1p
 * leaves them. They are noiseless, and their pole and zero lie under 2 kHz.
 Rbias_p xamp.inp aon 10meg noisy=0
 Rbias_n xamp.inn aop 10meg noisy=0
+
+* The pseudo-resistor wells see only femtoamperes, and a pseudo-transient left the inputs 8 mV low
+* after 400 us. Bench-only 1 GOhm ties from each well to its input let Newton converge instead.
+Rwell_p xamp.xota.biasp xamp.inp 1g noisy=0
+Rwell_n xamp.xota.biasn xamp.inn 1g noisy=0
 .nodeset v(aop)=0.5 v(aon)=0.5 v(xamp.inp)=0.5 v(xamp.inn)=0.5
 .option itl1=500 rshunt=1e14
 
@@ -49,11 +54,27 @@ Rbias_n xamp.inn aop 10meg noisy=0
 optran 1 1 1 100n 400u 0
 op
 print v(aop) v(aon) v(xamp.inp) v(xamp.inn) v(sensor)
+let level = vector(2)*0
+let level[0] = abs(v(xamp.inp) - v(vcm))
+let level[1] = abs(v(xamp.inn) - v(vcm))
+let input_level_mv = 1e3*vecmax(level)
+echo "input_level_mv = $&input_level_mv"
+
+* DENSITY AT THE CHOPPING FREQUENCY
 noise v(outp,outn) Vsense lin 1 50k 50k
 setplot noise1
 let input_nv = inoise_spectrum*1e9
 let output_nv = onoise_spectrum*1e9
 echo "output_nv = $&output_nv"
 echo "input_nv = $&input_nv"
+
+* RESOLUTION OF ONE READING
+* The ADC samples the whole output band. Ten samples of one rotation lie 10 us apart, far beyond the
+* output's correlation time, so they average as independent, and 716.7 uV/K turns volts into kelvin.
+noise v(outp,outn) Vsense dec 20 100 300meg
+let output_rms_uv = onoise_total*1e6
+let reading_sigma_mk = onoise_total/sqrt(10)/716.7e-6*1e3
+echo "output_rms_uv = $&output_rms_uv"
+echo "reading_sigma_mk = $&reading_sigma_mk"
 .endc
 .end

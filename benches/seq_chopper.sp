@@ -18,6 +18,14 @@ Rchop chop_source chop 1k
 
 Xchopper vdd 0 chop inp inn outp outn chopper
 
+* WIRE ESTIMATES
+* The drawn chopper lives inside amp_core, so its schematic carries no wire loads. This block run
+* adds the estimates that the schematic used to hold.
+Cwire_inp inp 0 5f
+Cwire_inn inn 0 5f
+Cwire_outp outp 0 5f
+Cwire_outn outn 0 5f
+
 * COLUMN ADC SAMPLING CAPACITORS
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p

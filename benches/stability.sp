@@ -38,6 +38,11 @@ Cadcn outn 0 1p
 Rbiasp xamp.inp fbn 10meg
 Rbiasn xamp.inn fbp 10meg
 
+* The pseudo-resistor wells see only femtoamperes, and a pseudo-transient left the inputs 8 mV low
+* after 400 us. Bench-only 1 GOhm ties from each well to its input let Newton converge instead.
+Rwellp xamp.xota.biasp xamp.inp 1g
+Rwelln xamp.xota.biasn xamp.inn 1g
+
 Vbreakp fbp aop dc 0 ac {vdm}
 Ibreakp 0 aop dc 0 ac {idm}
 Vbreakn fbn aon dc 0 ac {-vdm}
@@ -59,9 +64,20 @@ Xi vdd loop_copy level={hold} idm={dm} icm={cm}
 * A 400 us pseudo-transient finds the operating point when Newton does not.
 optran 1 1 1 100n 400u 0
 
+* Both inputs of every run must sit within 10 mV of vcm, where the hold leaves them in the channel.
+let level = vector(2)*0
+let input_level = vector(4)*0
+
 * DIFFERENTIAL LOOP, RESET OPEN
+alterparam hold=0
+alterparam dm=1
+alterparam cm=0
+reset
 op
-print v(xv.aop) v(xv.aon) v(xv.xamp.inp) v(xv.xamp.inn)
+print v(xv.aop) v(xv.aon) v(xv.cmo) v(xv.xamp.inp) v(xv.xamp.inn)
+let level[0] = abs(v(xv.xamp.inp) - v(xv.vcm))
+let level[1] = abs(v(xv.xamp.inn) - v(xv.vcm))
+let input_level[0] = vecmax(level)
 ac dec 40 1 1g
 let tv = -(v(xv.aop)-v(xv.aon))/(v(xv.fbp)-v(xv.fbn))
 let ix = (i(v.xi.vbreakp)-i(v.xi.vbreakn))/2
@@ -77,9 +93,14 @@ wrdata loop_dm_hold0.txt t
 
 * DIFFERENTIAL LOOP, RESET CLOSED
 alterparam hold=1
+alterparam dm=1
+alterparam cm=0
 reset
 op
-print v(xv.aop) v(xv.aon) v(xv.xamp.inp) v(xv.xamp.inn)
+print v(xv.aop) v(xv.aon) v(xv.cmo) v(xv.xamp.inp) v(xv.xamp.inn)
+let level[0] = abs(v(xv.xamp.inp) - v(xv.vcm))
+let level[1] = abs(v(xv.xamp.inn) - v(xv.vcm))
+let input_level[1] = vecmax(level)
 ac dec 40 1 1g
 let tv = -(v(xv.aop)-v(xv.aon))/(v(xv.fbp)-v(xv.fbn))
 let ix = (i(v.xi.vbreakp)-i(v.xi.vbreakn))/2
@@ -99,7 +120,10 @@ alterparam dm=0
 alterparam cm=1
 reset
 op
-print v(xv.aop) v(xv.aon) v(xv.cmo)
+print v(xv.aop) v(xv.aon) v(xv.cmo) v(xv.xamp.inp) v(xv.xamp.inn)
+let level[0] = abs(v(xv.xamp.inp) - v(xv.vcm))
+let level[1] = abs(v(xv.xamp.inn) - v(xv.vcm))
+let input_level[2] = vecmax(level)
 ac dec 40 1 1g
 let tv = -v(xv.cmo)/v(xv.cmc)
 let ix = i(v.xi.vbreakc)
@@ -107,10 +131,36 @@ let ti = -(ix+1)/ix
 let t = (tv*ti-1)/(tv+ti+2)
 let tdb = db(t)
 let tphase = 180/pi*cph(t)
-meas ac fc_cm when tdb=0 fall=1
-meas ac phase_cm find tphase at=fc_cm
-let check_pm_cm = 180+phase_cm
-print check_pm_cm
-wrdata loop_cm.txt t
+meas ac fc_cm_hold0 when tdb=0 fall=1
+meas ac phase_cm_hold0 find tphase at=fc_cm_hold0
+let check_pm_cm_hold0 = 180+phase_cm_hold0
+print check_pm_cm_hold0
+wrdata loop_cm_hold0.txt t
+
+* COMMON-MODE LOOP, RESET CLOSED
+alterparam hold=1
+alterparam dm=0
+alterparam cm=1
+reset
+op
+print v(xv.aop) v(xv.aon) v(xv.cmo) v(xv.xamp.inp) v(xv.xamp.inn)
+let level[0] = abs(v(xv.xamp.inp) - v(xv.vcm))
+let level[1] = abs(v(xv.xamp.inn) - v(xv.vcm))
+let input_level[3] = vecmax(level)
+ac dec 40 1 1g
+let tv = -v(xv.cmo)/v(xv.cmc)
+let ix = i(v.xi.vbreakc)
+let ti = -(ix+1)/ix
+let t = (tv*ti-1)/(tv+ti+2)
+let tdb = db(t)
+let tphase = 180/pi*cph(t)
+meas ac fc_cm_hold1 when tdb=0 fall=1
+meas ac phase_cm_hold1 find tphase at=fc_cm_hold1
+let check_pm_cm_hold1 = 180+phase_cm_hold1
+print check_pm_cm_hold1
+wrdata loop_cm_hold1.txt t
+
+let input_level_mv = 1e3*vecmax(input_level)
+echo "input_level_mv = $&input_level_mv"
 .endc
 .end

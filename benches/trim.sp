@@ -41,11 +41,11 @@ Cadc_n outn 0 1p
 
 * DC BIAS OF THE INPUTS
 * With hold open the inputs sit on picoamperes of gate leakage that the pseudo-resistors cannot
-* carry, so there is no operating point. These bench-only 1 GOhm paths across the feedback banks
-* hold the inputs within 20 mV of the outputs at 27 C. Against the 3.3 MOhm of Cf at 50 kHz they move
-* the gain by 5e-6, nearly alike at every code.
-Rbias_p xamp.inp aon 1g
-Rbias_n xamp.inn aop 1g
+* carry, so there is no operating point. These bench-only 100 MOhm paths across the feedback banks
+* hold the inputs within a few mV of the outputs even at ff and 80 C. Against the 3.2 MOhm of Cf at
+* 50 kHz they lower the gain by 5e-4, alike at every code to 3e-5.
+Rbias_p xamp.inp aon 100meg
+Rbias_n xamp.inn aop 100meg
 
 * The pseudo-resistor wells see only femtoamperes, and neither Newton nor gmin stepping settles
 * them. Tie each well to its input through 1 GOhm, bench-only, which moves the gain by under 1e-4.
@@ -70,7 +70,7 @@ Rwell_n xamp.xota.biasn xamp.inn 1g
 * A transient operating point would not settle the 13 ms input time constant, so it is switched
 * off and a failed operating point drops its code from codes_measured.
 optran 1 1 1 0 1m 0
-save sensor aop aon vdd xamp.inp xamp.inn
+save sensor aop aon vdd vcm xamp.inp xamp.inn
 
 * GAIN AT EVERY CODE
 * Results are made before the first analysis, so they outlive the plots destroyed below.
@@ -79,10 +79,15 @@ let gain = vector(32)*0
 let supply = vector(1)*0
 let output_cm = vector(1)*0
 let input_cm = vector(1)*0
+let level = vector(2)*0
+let input_level_mv = vector(1)*0
 op
 let supply[0] = v(vdd)
 let output_cm[0] = 0.5*(v(aop) + v(aon))
 let input_cm[0] = 0.5*(v(xamp.inp) + v(xamp.inn))
+let level[0] = abs(v(xamp.inp) - v(vcm))
+let level[1] = abs(v(xamp.inn) - v(vcm))
+let input_level_mv[0] = 1e3*vecmax(level)
 destroy
 let code = 0
 while code < 32
@@ -122,6 +127,7 @@ let gain_code31 = gain[31]
 echo "supply_v = $&supply"
 echo "output_cm_v = $&output_cm"
 echo "input_cm_v = $&input_cm"
+echo "input_level_mv = $&input_level_mv"
 echo "codes_measured = $&codes_measured"
 echo "gain_code0 = $&gain_code0"
 echo "gain_mid = $&gain_mid"

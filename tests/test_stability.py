@@ -64,14 +64,15 @@ def write_loop(path, gain, first_hz, second_hz):
     np.savetxt(path, np.column_stack([FREQUENCY, ratio.real, ratio.imag]))
 
 
-@pytest.mark.parametrize("lower", ["loop_dm_hold0.txt", "loop_dm_hold1.txt"])
-def test_lower_differential_margin_is_reported(tmp_path, capsys, lower):
-    for name in ("loop_dm_hold0.txt", "loop_dm_hold1.txt", "loop_cm.txt"):
+@pytest.mark.parametrize("lower", ["loop_dm_hold0.txt", "loop_dm_hold1.txt", "loop_cm_hold0.txt", "loop_cm_hold1.txt"])
+def test_lower_margin_of_each_loop_is_reported(tmp_path, capsys, lower):
+    for name in ("loop_dm_hold0.txt", "loop_dm_hold1.txt", "loop_cm_hold0.txt", "loop_cm_hold1.txt"):
         write_loop(tmp_path / name, 1000, 1e3, 0.5e6 if name == lower else 5e6)
     posts.margins(tmp_path)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
-    assert float(printed["pm_dm_deg"]) == pytest.approx(known_margin(1000, 1e3, 0.5e6)[0], abs=0.1)
-    assert float(printed["pm_cm_deg"]) == pytest.approx(known_margin(1000, 1e3, 5e6)[0], abs=0.1)
+    low, high = known_margin(1000, 1e3, 0.5e6)[0], known_margin(1000, 1e3, 5e6)[0]
+    assert float(printed["pm_dm_deg"]) == pytest.approx(low if "dm" in lower else high, abs=0.1)
+    assert float(printed["pm_cm_deg"]) == pytest.approx(low if "cm" in lower else high, abs=0.1)
 
 
 def test_garbled_loop_file_fails(tmp_path):
