@@ -1,11 +1,15 @@
 PYTHON ?= python3
 CONFIG := signoff/aster_pixel.toml
+CONFIGS := signoff/aster_pixel.toml signoff/amp_core.toml
 
 include rtl/sequencer.mk
+include layout/layout.mk
 
-.PHONY: all deps test pytest signoff channel reltol crossings clean
+.PHONY: all deps test pytest signoff channel reltol crossings layout clean
 
-all: build/rtl/sequencer_cosim.vvp
+all: build/rtl/sequencer_cosim.vvp build/layout/amp_core.gds
+
+layout: build/layout/amp_core.gds
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt
@@ -13,9 +17,11 @@ deps:
 pytest: deps
 	$(PYTHON) -m pytest -q -p no:cacheprovider tests
 
-# The pending list is printed whatever the verdict, and the verdict is kept as the exit code.
+# Every configuration runs whole whatever the verdict of the one before. The pending list is
+# printed once, and a failed verdict is kept as the exit code.
 signoff: all deps
-	signoff run $(CONFIG); status=$$?; echo "signoff/pending:"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; \
+	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
 test: pytest signoff
 

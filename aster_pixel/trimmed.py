@@ -16,7 +16,7 @@ from . import reading, trim
 
 TRIM_TEMP_C = 27.0
 TRIM_VDD = 1.2
-PARENTS = ("cells/amp_core.spice", "cells/aster_pixel.spice")
+PARENTS = ("cells/aster_pixel.spice",)
 FIXTURE = "benches/channel_top.inc"
 TOP = ("xdut", "aster_pixel")
 MOS = re.compile(r"sg13_lv_[np]mos")

@@ -45,8 +45,8 @@ Rbias_n xamp.inn aop 10meg noisy=0
 
 * The pseudo-resistor wells see only femtoamperes, and a pseudo-transient left the inputs 8 mV low
 * after 400 us. Bench-only 1 GOhm ties from each well to its input let Newton converge instead.
-Rwell_p xamp.xota.biasp xamp.inp 1g noisy=0
-Rwell_n xamp.xota.biasn xamp.inn 1g noisy=0
+Rwell_p xamp.xota_biasp xamp.inp 1g noisy=0
+Rwell_n xamp.xota_biasn xamp.inn 1g noisy=0
 .nodeset v(aop)=0.5 v(aon)=0.5 v(xamp.inp)=0.5 v(xamp.inn)=0.5
 .option itl1=500 rshunt=1e14
 

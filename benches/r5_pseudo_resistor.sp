@@ -1,4 +1,5 @@
-pseudo-resistor with its reset switch open, 0.3 V across, both polarities
+pseudo-resistor of amp_core with its reset switch open, 0.3 V across, both polarities
+.include ../cells/amp_core.spice
 
 .param vdd=1.2
 
@@ -12,15 +13,27 @@ Ibias vdd ibias 5u
 Vhold hold_source 0 0
 Rhold hold_source hold 1k
 Vcmc cmc 0 0.3
+Vcm vcm 0 0.5
+Vsensor sensor 0 0.65
+Rtrim4 trim4 0 1k
+Rtrim3 trim3 0 1k
+Rtrim2 trim2 0 1k
+Rtrim1 trim1 0 1k
+Rtrim0 trim0 0 1k
+Rchop chop 0 1k
 
 * TERMINALS
 * inp stays at 0.5 V and fbn moves. The current into inp with no voltage across is subtracted, so
 * the gate current of the input pair and the switch, which fbn does not move, stays out of the figure.
-Vinp inp 0 0.5
-Vinn inn 0 0.5
+* The loop-break pairs are left open, so fbn and fbp are driven apart from the amplifier outputs.
+Vinp xamp.inp 0 0.5
+Vinn xamp.inn 0 0.5
 Vfbn fbn 0 0.5
 Vfbp fbp 0 0.5
-Xota vdd 0 ibias hold inp inn outp outn fbp fbn cmc ota
+Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
++ aop aon fbp fbn cmo cmc amp_core
+Cadcp outp 0 1p
+Cadcn outn 0 1p
 
 .control
 op

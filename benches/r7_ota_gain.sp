@@ -1,4 +1,5 @@
-ota open-loop gain at 27 and 80 C with its real load
+ota open-loop gain of amp_core at 27 and 80 C with its real load
+.include ../cells/amp_core.spice
 
 .param vdd=1.2
 
@@ -21,14 +22,13 @@ Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
 
-* AMPLIFIER
-Xota vdd 0 ibias hold inp inn aop aon aop aon cmo ota
-Xcmfb vdd 0 ibias aop aon vcm cmo cmfb
-
-* LOAD: FEEDBACK BANKS AT THE MID CODE, CHOPPER AND ADC
-Xbankp vdd 0 inn aop vcm trim0 trim1 trim2 trim3 trim4 trim_bank
-Xbankn vdd 0 inp aon vcm trim0 trim1 trim2 trim3 trim4 trim_bank
-Xchopper vdd 0 chop aop aon outp outn chopper
+* AMPLIFIER WITH ITS LOADS
+* The feedback banks at the mid code, the output filter, the chopper and the ADC load are all inside
+* amp_core. The loop-break pairs are tied and the sensor side of Cin is held at its level.
+Vsensor sensor_source 0 0.65
+Rsensor sensor_source sensor 20k
+Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
++ aop aon aop aon cmo cmo amp_core
 Cadcp outp 0 1p
 Cadcn outn 0 1p
 
@@ -37,10 +37,10 @@ Cadcn outn 0 1p
 * The figure is the ratio of output to input, so the loop that still acts at 10 Hz leaves it alone.
 * A 1 F coupling capacitor held the inputs at 0 V through the pseudo-transient operating point and
 * railed the amplifier without any sign in the gain figure, so keep this one small.
-Rdcp aon inp 100meg
-Rdcn aop inn 100meg
-Csigp signal_p inp 10p
-Csign signal_n inn 10p
+Rdcp aon xamp.inp 100meg
+Rdcn aop xamp.inn 100meg
+Csigp signal_p xamp.inp 10p
+Csign signal_n xamp.inn 10p
 Vsignal signal_p 0 dc 0 ac 0.5
 Esignal signal_n 0 signal_p 0 -1
 
@@ -49,7 +49,7 @@ Esignal signal_n 0 signal_p 0 -1
 Vwitness witness 0 1
 Rwitness witness 0 1k tc1=1e-3
 
-.nodeset v(aop)=0.5 v(aon)=0.5 v(inp)=0.5 v(inn)=0.5 v(xota.firstn)=0.65 v(xota.firstp)=0.65 v(xota.tail)=0.25 v(cmo)=0.34 v(xcmfb.integ)=0.45
+.nodeset v(aop)=0.5 v(aon)=0.5 v(xamp.inp)=0.5 v(xamp.inn)=0.5 v(cmo)=0.34
 
 .control
 optran 1 1 1 1u 10m 0
@@ -58,10 +58,10 @@ optran 1 1 1 1u 10m 0
 option temp=27
 op
 let temp_first_c = 27+(1/(-i(vwitness))/1k-1)/1e-3
-print v(aop) v(aon) v(inp) v(inn)
+print v(aop) v(aon) v(xamp.inp) v(xamp.inn)
 set temp_first = "$&temp_first_c"
 ac dec 20 1 1g
-let gain = (v(aop)-v(aon))/(v(inp)-v(inn))
+let gain = (v(aop)-v(aon))/(v(xamp.inp)-v(xamp.inn))
 let gain_db = db(gain)
 meas ac gain_first_db find gain_db at=10
 meas ac unity_hz when gain_db=0 fall=1
@@ -73,10 +73,10 @@ set gbw_first = "$&gbw_mhz"
 option temp=80
 op
 let temp_second_c = 27+(1/(-i(vwitness))/1k-1)/1e-3
-print v(aop) v(aon) v(inp) v(inn)
+print v(aop) v(aon) v(xamp.inp) v(xamp.inn)
 set temp_second = "$&temp_second_c"
 ac dec 20 1 1g
-let gain = (v(aop)-v(aon))/(v(inp)-v(inn))
+let gain = (v(aop)-v(aon))/(v(xamp.inp)-v(xamp.inn))
 let gain_db = db(gain)
 meas ac gain_second_db find gain_db at=10
 let a_ol_80_db = gain_second_db

@@ -1,4 +1,5 @@
 Output chopper settling into the column ADC load
+.include ../cells/chopper.spice
 .param vdd=1.2 half_swing=0.02
 
 * SUPPLY

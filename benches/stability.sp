@@ -40,8 +40,8 @@ Rbiasn xamp.inn fbp 10meg
 
 * The pseudo-resistor wells see only femtoamperes, and a pseudo-transient left the inputs 8 mV low
 * after 400 us. Bench-only 1 GOhm ties from each well to its input let Newton converge instead.
-Rwellp xamp.xota.biasp xamp.inp 1g
-Rwelln xamp.xota.biasn xamp.inn 1g
+Rwellp xamp.xota_biasp xamp.inp 1g
+Rwelln xamp.xota_biasn xamp.inn 1g
 
 Vbreakp fbp aop dc 0 ac {vdm}
 Ibreakp 0 aop dc 0 ac {idm}
@@ -56,9 +56,9 @@ Xv vdd loop_copy level={hold} vdm={dm} vcmi={cm}
 Xi vdd loop_copy level={hold} idm={dm} icm={cm}
 .nodeset v(xv.aop)=0.5 v(xv.aon)=0.5 v(xi.aop)=0.5 v(xi.aon)=0.5
 .nodeset v(xv.xamp.inp)=0.5 v(xv.xamp.inn)=0.5 v(xi.xamp.inp)=0.5 v(xi.xamp.inn)=0.5
-.nodeset v(xv.xamp.xota.firstn)=0.65 v(xv.xamp.xota.firstp)=0.65 v(xi.xamp.xota.firstn)=0.65 v(xi.xamp.xota.firstp)=0.65
-.nodeset v(xv.xamp.xota.tail)=0.25 v(xi.xamp.xota.tail)=0.25 v(xv.cmo)=0.27 v(xi.cmo)=0.27
-.nodeset v(xv.xamp.xota.foldn)=0.9 v(xv.xamp.xota.foldp)=0.9 v(xi.xamp.xota.foldn)=0.9 v(xi.xamp.xota.foldp)=0.9
+.nodeset v(xv.xamp.xota_firstn)=0.65 v(xv.xamp.xota_firstp)=0.65 v(xi.xamp.xota_firstn)=0.65 v(xi.xamp.xota_firstp)=0.65
+.nodeset v(xv.xamp.xota_tail)=0.25 v(xi.xamp.xota_tail)=0.25 v(xv.cmo)=0.27 v(xi.cmo)=0.27
+.nodeset v(xv.xamp.xota_foldn)=0.9 v(xv.xamp.xota_foldp)=0.9 v(xi.xamp.xota_foldn)=0.9 v(xi.xamp.xota_foldp)=0.9
 
 .control
 * A 400 us pseudo-transient finds the operating point when Newton does not.

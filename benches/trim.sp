@@ -49,8 +49,8 @@ Rbias_n xamp.inn aop 100meg
 
 * The pseudo-resistor wells see only femtoamperes, and neither Newton nor gmin stepping settles
 * them. Tie each well to its input through 1 GOhm, bench-only, which moves the gain by under 1e-4.
-Rwell_p xamp.xota.biasp xamp.inp 1g
-Rwell_n xamp.xota.biasn xamp.inn 1g
+Rwell_p xamp.xota_biasp xamp.inp 1g
+Rwell_n xamp.xota_biasn xamp.inn 1g
 
 * OPERATING POINT GUESS
 * Every code needs its own operating point. From these levels, midway between the corners, Newton
@@ -58,13 +58,13 @@ Rwell_n xamp.xota.biasn xamp.inn 1g
 * over at about a second a code.
 .nodeset v(aop)=0.5 v(aon)=0.5 v(xamp.inp)=0.5 v(xamp.inn)=0.5
 .nodeset v(ibias)=0.34 v(cmc)=0.34
-.nodeset v(xamp.xcmfb.integ)=0.42 v(xamp.xcmfb.refn)=0.42
-.nodeset v(xamp.xcmfb.ref)={vdd-0.48} v(xamp.xcmfb.sense)={vdd-0.48}
-.nodeset v(xamp.xota.tail)=0.26 v(xamp.xota.rtail)=0.26 v(xamp.xota.vbnc)=0.5
-.nodeset v(xamp.xota.loadn)=0.2 v(xamp.xota.loadp)=0.2 v(xamp.xota.sinkn)=0.23 v(xamp.xota.sinkp)=0.23
-.nodeset v(xamp.xota.foldn)={vdd-0.22} v(xamp.xota.foldp)={vdd-0.22}
-.nodeset v(xamp.xota.firstn)={vdd-0.5} v(xamp.xota.firstp)={vdd-0.5}
-.nodeset v(xamp.xota.vbp)={vdd-0.55} v(xamp.xota.vbpc)={vdd-0.66}
+.nodeset v(xamp.xcmfb_integ)=0.42 v(xamp.xcmfb_refn)=0.42
+.nodeset v(xamp.xcmfb_ref)={vdd-0.48} v(xamp.xcmfb_sense)={vdd-0.48}
+.nodeset v(xamp.xota_tail)=0.26 v(xamp.xota_rtail)=0.26 v(xamp.xota_vbnc)=0.5
+.nodeset v(xamp.xota_loadn)=0.2 v(xamp.xota_loadp)=0.2 v(xamp.xota_sinkn)=0.23 v(xamp.xota_sinkp)=0.23
+.nodeset v(xamp.xota_foldn)={vdd-0.22} v(xamp.xota_foldp)={vdd-0.22}
+.nodeset v(xamp.xota_firstn)={vdd-0.5} v(xamp.xota_firstp)={vdd-0.5}
+.nodeset v(xamp.xota_vbp)={vdd-0.55} v(xamp.xota_vbpc)={vdd-0.66}
 
 .control
 * A transient operating point would not settle the 13 ms input time constant, so it is switched

@@ -1,29 +1,34 @@
+.include ota.spice
+.include cmfb.spice
+.include trim_bank.spice
+.include chopper.spice
+
 .subckt amp_core vdd vss sensor sref vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon fbp fbn cmo cmc
 
 * INPUT CAPACITORS
-* Eight 1.49 pF units and one 0.65 pF unit a side give 12.6 pF, 3.1% over Cin = 12 Cf(mid), so the
+* Eight 1.67 pF units and one 0.74 pF unit a side give 14.1 pF, above Cin = 12 Cf(mid) by the npn's low reading and the drawn array's loads, so the
 * typical channel, whose npn and Rx read 2.8% low, reads right at the mid code. The last unit sets
 * Cin in small steps.
 * Top plates face the amplifier inputs, so the bottom-plate parasitic loads the sensor side.
-XCinp0 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp1 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp2 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp3 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp4 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp5 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp6 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp7 inp sensor cap_cmim w=31.5u l=31.5u
-XCinp8 inp sensor cap_cmim w=20.8u l=20.8u
-XCinn0 inn sref cap_cmim w=31.5u l=31.5u
-XCinn1 inn sref cap_cmim w=31.5u l=31.5u
-XCinn2 inn sref cap_cmim w=31.5u l=31.5u
-XCinn3 inn sref cap_cmim w=31.5u l=31.5u
-XCinn4 inn sref cap_cmim w=31.5u l=31.5u
-XCinn5 inn sref cap_cmim w=31.5u l=31.5u
-XCinn6 inn sref cap_cmim w=31.5u l=31.5u
-XCinn7 inn sref cap_cmim w=31.5u l=31.5u
-XCinn8 inn sref cap_cmim w=20.8u l=20.8u
+XCinp0 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp1 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp2 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp3 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp4 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp5 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp6 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp7 inp sensor cap_cmim w=33.3u l=33.3u
+XCinp8 inp sensor cap_cmim w=20.2u l=20.2u
+XCinn0 inn sref cap_cmim w=33.3u l=33.3u
+XCinn1 inn sref cap_cmim w=33.3u l=33.3u
+XCinn2 inn sref cap_cmim w=33.3u l=33.3u
+XCinn3 inn sref cap_cmim w=33.3u l=33.3u
+XCinn4 inn sref cap_cmim w=33.3u l=33.3u
+XCinn5 inn sref cap_cmim w=33.3u l=33.3u
+XCinn6 inn sref cap_cmim w=33.3u l=33.3u
+XCinn7 inn sref cap_cmim w=33.3u l=33.3u
+XCinn8 inn sref cap_cmim w=20.2u l=20.2u
 
 * AMPLIFIER
 Xota vdd vss ibias hold inp inn aop aon fbp fbn cmc ota
