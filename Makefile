@@ -5,7 +5,7 @@ CONFIGS := signoff/aster_pixel.toml signoff/amp_core.toml
 include rtl/sequencer.mk
 include layout/layout.mk
 
-.PHONY: all deps test pytest signoff channel reltol crossings layout clean
+.PHONY: all deps test pytest signoff channel reltol crossings layout layout-plot clean
 
 all: build/rtl/sequencer_cosim.vvp build/layout/amp_core.gds
 

@@ -4,7 +4,7 @@ Design review
 The plan was reviewed twice before design work, each time from the requirements and the plan
 alone. Each finding below is a failing case worked from the plan's own figures, with the fix that
 the design carries and the test or run that covers it. R1 to R8 come from the first review, S1 to
-S4 from the second. Severity is high where the channel would miss a binding row, medium where it
+S4 from the second, and D1 to D6 from the review of the layout plan. Severity is high where the channel would miss a binding row, medium where it
 would eat a budget line, low otherwise.
 
 .. list-table::
@@ -104,3 +104,43 @@ would eat a budget line, low otherwise.
        ±G·ΔV/2.
      - Row ``startup``, and the sequencer's self-checking bench (``rtl/sequencer_tb.sv``, rows
        ``sequencer_bench`` and ``sequencer_cycles``), which checks the hold state on every edge.
+   * - D1
+     - Magic's cap_cmim generator raises a trim unit to 2 × 2 µm, and the kit's 1.15 µm unit needs
+       a 1.64 µm TopMetal1 strap that overhangs its plate, so the drawn step grows past the
+       schematic's 0.69 °C toward the 0.8 °C row.
+     - high
+     - Trim units from the kit's PCell at 1.15 µm with a shared strap, one unit extracted before
+       the array was built, and Cf0 with Cin resized from the array's extraction (Cf0 units
+       10.1 to 10.9 µm), so the extracted step is 0.745 °C at tt.
+     - Row ``trim_step`` on the extracted core, and the one-unit extraction in ``doc/runs.md``.
+   * - D2
+     - One code step is three to four times the 0.2 °C agreement limit, so a model and transistors
+       that pick their own codes can differ by a whole step.
+     - high
+     - The model is to be evaluated at the transistor trim's code, with its own pick printed apart.
+     - Not built yet: the model and its bench are on ``signoff/pending``.
+   * - D3
+     - The AC benches held their inputs through bench-only resistors, and nothing showed where the
+       inputs sat. A 400 µs pseudo-transient in fact left them 8 mV low.
+     - medium
+     - Each AC bench prints its input level. The trim bench's paths are 100 MΩ, and bench-only
+       1 GΩ ties from the pseudo-resistor wells let Newton converge in the noise and stability
+       benches.
+     - Rows ``ac_input_level_trim``, ``ac_input_level_stability`` and ``ac_input_level_noise``
+       (at most 10 mV), and ``ac_input_level`` on the drawn core at every corner.
+   * - D4
+     - CI time had no line for the layout build, extraction, DRC, LVS and the flow, and the
+       channel transient had not been timed extracted.
+     - medium
+     - One extracted channel transient was timed before the full run. The transient benches use
+       KLU, since Sparse 1.3 could not finish a rotation on the extracted core.
+     - The simulation times and the clean-clone CI time in ``doc/runs.md``.
+   * - D6
+     - The ADC samples the whole output band, which stayed flat to about 2 MHz, so one reading
+       had about 0.28 K rms of noise although the density at 50 kHz met its row.
+     - high for users
+     - An rppd of about 600 kΩ between each OTA output and the chopper, with the ADC load behind
+       it, cuts the output band to about 250 kHz outside the loop. The reading's σ fell from
+       282 mK to 110 mK on the schematic.
+     - Row ``reading_resolution`` (our own, at most 150 mK) from the noise bench's integrated
+       ``.noise`` spectrum.

@@ -12,3 +12,7 @@ build/layout/amp_core.gds: $(LAYOUT_SOURCES)
 		|| { tail -20 build/layout/amp_core.log; exit 1; }
 	test -s $@
 	grep "amp_core bounding box" build/layout/amp_core.log
+
+# Picture of the layout for the documents, made from the built GDS
+layout-plot: build/layout/amp_core.gds doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/amp_core.gds doc/amp_core_layout.png

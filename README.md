@@ -2,7 +2,7 @@
 
 Aster-pixel is a temperature-sensing channel for CMOS image sensors, a hard macro in IHP SG13G2. Copies sit in the pixel array and feed the column ADCs, so that the imager can correct dark signal and conversion gain as the die heats. After one gain trim at 27 °C the channel is specified to read within ±1.0 °C from −20 to 80 °C on a 1.08 to 1.32 V supply.
 
-One npn13G2, collector tied to base, is biased alternately by one and by four equal unit currents. Its VBE steps by (kT/q)·ln 4, about 119 µV/K, every half clock period, and the step itself chops the signal. The single unit rotates through five sources (dynamic element matching), so unit mismatch averages out over one rotation. A capacitive-feedback amplifier with a gain of 12 amplifies the step, an output chopper demodulates it into the column ADC, and the mean of the ten samples of one rotation, divided by 6·(k/q)·ln 4 = 716.7 µV/K, is the temperature in kelvin. A cross resistor Rx between the sensor and a matched dump npn cancels the drift of the npn's ideality with temperature. The single-BJT, ratiometric-current technique follows *Compensation for Process and Temperature Dependency in a CMOS Image Sensor* (S. Xie and A. Theuwissen, Sensors 19(4), 2019), Section 2.3.
+One npn13G2, collector tied to base, is biased alternately by one and by four equal unit currents. Its VBE steps by (kT/q)·ln 4, about 119 µV/K, every half clock period, and the step itself chops the signal. The single unit rotates through five sources (dynamic element matching), so unit mismatch averages out over one rotation. A capacitive-feedback amplifier with a gain of 12 amplifies the step, an rppd of about 600 kΩ on each output and the ADC load behind it limit the output noise band, an output chopper demodulates the step into the column ADC, and the mean of the ten samples of one rotation, divided by 6·(k/q)·ln 4 = 716.7 µV/K, is the temperature in kelvin. A cross resistor Rx between the sensor and a matched dump npn cancels the drift of the npn's ideality with temperature. The single-BJT, ratiometric-current technique follows *Compensation for Process and Temperature Dependency in a CMOS Image Sensor* (S. Xie and A. Theuwissen, Sensors 19(4), 2019), Section 2.3.
 
 ```
             iref          vdd                                         vcm  trim[4:0]
@@ -50,14 +50,16 @@ One channel transient at tt takes 55.5 s of wall-clock time on one thread (`sign
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its OSDI models and Icarus Verilog 13 with ngspice's `ivlng` cosimulation library, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the machine's sign-off command. `signoff run` judges the configuration in `signoff/`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its OSDI models and Icarus Verilog 13 with ngspice's `ivlng` cosimulation library, Magic 8.3, netgen and KLayout with a Python that has its `klayout` module (`PYTHON_EXE`), GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the machine's sign-off command. `signoff run` judges each configuration in `signoff/`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
 
 On a fresh machine with those tools, two commands do all the set-up and the work:
 
 | Command | What it does |
 |---|---|
-| `make channel` | builds the cosimulated sequencer, installs the Python packages, runs the whole channel at the typical corner and prints its reading (`reading_k`, `error_pct`) |
-| `make test` | the same set-up, then the Python tests, `signoff run signoff/aster_pixel.toml` whole, and the pending list |
+| `make channel` | builds the cosimulated sequencer and the amp_core layout, installs the Python packages, runs the whole channel at the typical corner and prints its reading (`reading_k`, `error_pct`) |
+| `make test` | the same set-up, then the Python tests, `signoff run` whole on `signoff/aster_pixel.toml` and on `signoff/amp_core.toml`, and the pending list |
+| `make layout` | draws amp_core with Magic into `build/layout/amp_core.gds` (never committed) |
+| `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
 
 `bash .ci/run` installs what is missing and runs `make test`; CI calls it on every landing.
 
@@ -66,12 +68,14 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block: `unit_sources`, `sensor`, `ota`, `cmfb`, `trim_bank`, `chopper`, and the parents `amp_core` and `aster_pixel` |
+| `layout/` | the Magic scripts that draw amp_core (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper, and `amp_core` that joins them), with the KLayout PCell scripts they call |
+| `crossings/` | the configuration of the runs at the corner crossings, outside CI |
 | `rtl/sequencer.sv` | the sequencer, with its self-checking testbench `rtl/sequencer_tb.sv` |
 | `benches/` | ngspice testbenches, one for each measurement, and the sequencer's cosimulation include and adapter |
 | `aster_pixel/` | the reading, the trim procedure, the phase-margin measurement and the trimmed-error bench, in Python |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `signoff/` | the two sign-off configurations (the channel, of kind models, and the drawn amp_core, of kind analog), the locked limits and the pending list |
 | `tests/` | Python tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the results table and its generator |
+| `doc/` | the design review table, the design failures met, the runs outside CI, the results table and the plot generators |
 
 ## Design notes
 
@@ -80,8 +84,10 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - Cin is 11.87 pF per side, 3.1 % above 12 times the mid-code feedback capacitance, because the npn with Rx reads 2.8 % low in this kit. The typical channel then reads near zero error at the mid trim code (16), and the trim range is left for real gain errors. The reading's divisor stays at the nominal gain.
 - The trim procedure takes one reading at 27 °C and 1.2 V at code 16 and the reference temperature, and picks the code whose feedback capacitance scales the gain by reference/reading (`aster_pixel/trim.py`).
 - The trimmed-error bench runs the trim rotation and the reading rotation as two ngspice runs of one netlist and seed, because the cosimulated sequencer cannot be restarted within one ngspice session. It fails unless both runs print the same drawn threshold shift for every MOS device.
-- The noise figure is an estimate from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient.
-- With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 1 GΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured.
-- Operating points: the channel's converges through ngspice's transient fallback, to the reset state that a low rst_n asserts, and the cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, gain and noise benches search theirs with a pseudo-transient from nodesets at the reset level. The trim bench converges by Newton from nodesets, with the fallback switched off so that a failed point shows as a code not measured.
+- The noise figure is an estimate from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The same bench integrates the output spectrum from 100 Hz to 300 MHz for the resolution of one reading (ten samples averaged).
+- amp_core is drawn and simulated extracted, capacitance only, in every bench that holds it. The MIM array holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. The extracted trim unit loads its input by 15 % more than the schematic's, so Cf0 and Cin were sized from the extraction.
+- The transient benches solve with KLU, because the extracted core's coupling capacitors stalled Sparse 1.3. The noise bench keeps Sparse, since KLU breaks `.noise`.
+- With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
+- Operating points: the channel's converges through ngspice's transient fallback, to the reset state that a low rst_n asserts, and the cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs. The gain bench searches with a pseudo-transient from nodesets at the reset level. The trim bench converges by Newton from nodesets, with the fallback switched off so that a failed point shows as a code not measured.
 
 The design review and its coverage are in `doc/design_review.rst`, the design failures met in `doc/failures.md`.

@@ -41,6 +41,24 @@ Each failure met while building the channel, with its cause and its fix.
 - **Operating point at ss_cold sensitive to the netlist.** With the class-AB devices in, the channel and drift benches at ss_cold failed with 'timestep too small' at the first time point, the sensor npn named as the trouble, and the outcome changed with the order of devices in the file. The channel, offset and drift benches now give nodesets near the reset state.
 - **Open-loop gain bench at a false operating point.** A 1 F coupling capacitor kept the inputs at 0 V during the operating-point search, so the first figures were not valid. The bench now closes its DC loop through 100 MΩ with 10 pF and searches for 10 ms.
 
+- **AC benches 8 mV off their operating point.** The noise and stability benches found their operating point by a 400 µs pseudo-transient, and the inputs, charging through the 10 MΩ bench paths, were still 8 mV low when it ended. Bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs now let Newton converge, and each AC bench prints its input level, which a row holds within 10 mV of vcm.
+- **One reading 0.28 K rms.** The output noise stayed flat to about 2 MHz and the ADC samples all of it. An rppd of about 600 kΩ between each OTA output and the chopper, with the ADC load, now cuts the band outside the loop, which gives 0.11 K rms.
+
+## Layout
+
+- **Trim step 0.81 °C after extraction.** In the array each 1.15 µm trim unit picks up 0.31 to 0.36 fF of strap and riser coupling to its input (about 15 %, against 0.14 fF for the unit alone), and bit 4's units a little more than the rest, so the 15 to 16 transition was the largest step. Cf0 units went from 10.4 to 10.9 µm and Cin with them, which gives 0.745 °C at tt with 3.1 % of range left downward.
+- **Magic's generators at these sizes.** Its cap_cmim stops at 30 µm unless `wmax` and `lmax` are raised, and it cannot draw the 1.15 µm trim unit. Its rppd has no bends, and its bent form extracted with both ends on one net. The trim units and every rppd come from the kit's KLayout PCells, read in after `gds readonly true`.
+- **Generator placement.** `getcell` puts a cell's bounding box, not its origin, at the cursor, which left the first trim straps 0.6 µm off their units. The unit is now placed at its origin less its Metal5 margin.
+- **Minimum-area and notch errors on small devices.** The MOS generator's default source, drain and gate vias left Metal1 and Metal2 pads under M1.d and M2.d and vias too close (V1.b, M2.b). Vias are placed by hand outside the devices, pads widened to the area rule, and short Metal4 risers stretched to 0.8 µm.
+- **Well spacing.** Separate n-wells on different nets (the pseudo-resistor wells, neighbouring PMOS wells) need 3.2 µm of p-well between them in the kit's deck (NW.b1), and were drawn closer.
+- **Bottom rails of the core.** The first rails stopped at the stub centres and left 0.1 µm Metal4 notches against the via pads (M4.b). The rails now run over the full stub widths.
+- **Sub-cell scripts quitting Magic.** A sub-cell script that tested its own file name to decide on a standalone build also matched when amp_core sourced it. Each now builds alone only when `::amp_core_joined` is unset.
+
+## Extracted simulation
+
+- **Channel transient stalled on the extracted core.** With about 1,800 coupling capacitors, Sparse 1.3 took 0.2 s a time point and stopped at the first clock edge after hold with a time step too small. The transient benches now use KLU, which runs one rotation in about 75 s. The noise bench keeps Sparse, because KLU breaks `.noise`.
+- **Schematic amp_core inside an extracted run.** The trimmed-error bench included cells/amp_core.spice beside the netlist that signoff supplies, so a second amp_core definition could stand in for the extracted one. It now includes only the aster_pixel parent.
+
 ## Sequencer cosimulation
 
 - **The cosimulated sequencer never left its unknown state.** Icarus acts on a reset edge, and an rst_n held low from time zero gives none, so every flop stayed unknown. The cosimulation include ORs rst_n with a 1 ns start pulse, so the model sees rst_n high at the operating point and then a falling edge. The RTL is unchanged.
