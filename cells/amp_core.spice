@@ -11,24 +11,24 @@
 * typical channel, whose npn and Rx read 2.8% low, reads right at the mid code. The last unit sets
 * Cin in small steps.
 * Top plates face the amplifier inputs, so the bottom-plate parasitic loads the sensor side.
-XCinp0 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp1 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp2 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp3 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp4 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp5 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp6 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp7 inp sensor cap_cmim w=33.3u l=33.3u
-XCinp8 inp sensor cap_cmim w=20.2u l=20.2u
-XCinn0 inn sref cap_cmim w=33.3u l=33.3u
-XCinn1 inn sref cap_cmim w=33.3u l=33.3u
-XCinn2 inn sref cap_cmim w=33.3u l=33.3u
-XCinn3 inn sref cap_cmim w=33.3u l=33.3u
-XCinn4 inn sref cap_cmim w=33.3u l=33.3u
-XCinn5 inn sref cap_cmim w=33.3u l=33.3u
-XCinn6 inn sref cap_cmim w=33.3u l=33.3u
-XCinn7 inn sref cap_cmim w=33.3u l=33.3u
-XCinn8 inn sref cap_cmim w=20.2u l=20.2u
+XCinp0 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp1 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp2 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp3 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp4 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp5 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp6 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp7 inp sensor cap_cmim w=33.7u l=33.7u
+XCinp8 inp sensor cap_cmim w=20.4u l=20.4u
+XCinn0 inn sref cap_cmim w=33.7u l=33.7u
+XCinn1 inn sref cap_cmim w=33.7u l=33.7u
+XCinn2 inn sref cap_cmim w=33.7u l=33.7u
+XCinn3 inn sref cap_cmim w=33.7u l=33.7u
+XCinn4 inn sref cap_cmim w=33.7u l=33.7u
+XCinn5 inn sref cap_cmim w=33.7u l=33.7u
+XCinn6 inn sref cap_cmim w=33.7u l=33.7u
+XCinn7 inn sref cap_cmim w=33.7u l=33.7u
+XCinn8 inn sref cap_cmim w=20.4u l=20.4u
 
 * AMPLIFIER
 Xota vdd vss ibias hold inp inn aop aon fbp fbn cmc ota

@@ -1,7 +1,7 @@
 # SIZES
-set ::caps_cin_unit 33.3   ;# Cin units, eight a side
-set ::caps_cin_last 20.2   ;# ninth Cin unit a side
-set ::caps_cf0_unit 10.9   ;# Cf0 units, six a bank
+set ::caps_cin_unit 33.7   ;# Cin units, eight a side
+set ::caps_cin_last 20.4   ;# ninth Cin unit a side
+set ::caps_cf0_unit 11.03  ;# Cf0 units, six a bank
 
 # GEOMETRY HELPERS
 proc caps_snap {v} {
