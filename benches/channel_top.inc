@@ -10,7 +10,7 @@ Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 tri
 
 * OPERATING POINT
 * Without a starting guess near the reset state the operating point can fail at the first time point,
-* with the sensor npn named. The npn nodes get a guess between their cold and hot VBE, since without
-* one the channel at ss transistors, bcs passives and -20 C found no operating point.
-.nodeset v(xdut.xamp.inp)=0.5 v(xdut.xamp.inn)=0.5 v(xdut.sensor)=0.67 v(xdut.dump)=0.65
+* with the sensor npn named. The npn nodes are left free, since a guess that is wrong by a corner's
+* VBE shift makes it fail too.
+.nodeset v(xdut.xamp.inp)=0.5 v(xdut.xamp.inn)=0.5
 .nodeset v(xdut.aop)=0.5 v(xdut.aon)=0.5 v(outp)=0.5 v(outn)=0.5
