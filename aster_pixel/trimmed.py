@@ -88,7 +88,7 @@ def simulate(folder, name, circuit, params, temp_c, probes):
     control = [".control"]
     if temp_c is not None:
         control.append(f"option temp={temp_c}")
-    control += ["save v(clk) v(hold) v(outp) v(outn)", "tran 20n 131u",
+    control += ["save v(clk) v(hold) v(outp) v(outn)", "tran 100n 131u",
                 *(f"print {probe}" for probe in probes),
                 "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {name}.txt v(clk) v(hold) v(outp) v(outn)", ".endc"]

@@ -7,28 +7,28 @@
 + aop aon fbp fbn cmo cmc
 
 * INPUT CAPACITORS
-* Eight 1.67 pF units and one 0.74 pF unit a side give 14.1 pF, above Cin = 12 Cf(mid) by the npn's low reading and the drawn array's loads, so the
-* typical channel, whose npn and Rx read 2.8% low, reads right at the mid code. The last unit sets
-* Cin in small steps.
+* Eight 1.64 pF units and one 0.40 pF unit a side give 13.5 pF. That is 12 Cf(mid) plus the 2.8%
+* by which the npn with Rx reads low, plus what the drawn array adds to Cf, so the typical channel
+* reads right at the mid code. The last unit sets Cin in small steps.
 * Top plates face the amplifier inputs, so the bottom-plate parasitic loads the sensor side.
-XCinp0 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp1 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp2 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp3 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp4 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp5 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp6 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp7 inp sensor cap_cmim w=33.7u l=33.7u
-XCinp8 inp sensor cap_cmim w=20.4u l=20.4u
-XCinn0 inn sref cap_cmim w=33.7u l=33.7u
-XCinn1 inn sref cap_cmim w=33.7u l=33.7u
-XCinn2 inn sref cap_cmim w=33.7u l=33.7u
-XCinn3 inn sref cap_cmim w=33.7u l=33.7u
-XCinn4 inn sref cap_cmim w=33.7u l=33.7u
-XCinn5 inn sref cap_cmim w=33.7u l=33.7u
-XCinn6 inn sref cap_cmim w=33.7u l=33.7u
-XCinn7 inn sref cap_cmim w=33.7u l=33.7u
-XCinn8 inn sref cap_cmim w=20.4u l=20.4u
+XCinp0 inp sensor cap_cmim w=33u l=33u
+XCinp1 inp sensor cap_cmim w=33u l=33u
+XCinp2 inp sensor cap_cmim w=33u l=33u
+XCinp3 inp sensor cap_cmim w=33u l=33u
+XCinp4 inp sensor cap_cmim w=33u l=33u
+XCinp5 inp sensor cap_cmim w=33u l=33u
+XCinp6 inp sensor cap_cmim w=33u l=33u
+XCinp7 inp sensor cap_cmim w=33u l=33u
+XCinp8 inp sensor cap_cmim w=16.3u l=16.3u
+XCinn0 inn sref cap_cmim w=33u l=33u
+XCinn1 inn sref cap_cmim w=33u l=33u
+XCinn2 inn sref cap_cmim w=33u l=33u
+XCinn3 inn sref cap_cmim w=33u l=33u
+XCinn4 inn sref cap_cmim w=33u l=33u
+XCinn5 inn sref cap_cmim w=33u l=33u
+XCinn6 inn sref cap_cmim w=33u l=33u
+XCinn7 inn sref cap_cmim w=33u l=33u
+XCinn8 inn sref cap_cmim w=16.3u l=16.3u
 
 * AMPLIFIER
 Xota vdd vss ibias hold inp inn aop aon fbp fbn cmc ota

@@ -4,12 +4,12 @@
 * so the larger bottom-plate parasitic loads the amplifier output and the switches, never the virtual ground.
 
 * FIXED FEEDBACK CAPACITOR
-XCfixed0 vg fb cap_cmim w=11.03u l=11.03u ; six units of 180 fF give Cf0 = 1.08 pF, so the drawn step stays under 0.75 C
-XCfixed1 vg fb cap_cmim w=11.03u l=11.03u
-XCfixed2 vg fb cap_cmim w=11.03u l=11.03u
-XCfixed3 vg fb cap_cmim w=11.03u l=11.03u
-XCfixed4 vg fb cap_cmim w=11.03u l=11.03u
-XCfixed5 vg fb cap_cmim w=11.03u l=11.03u
+XCfixed0 vg fb cap_cmim w=10.75u l=10.75u ; six units of 175 fF give Cf0 = 1.05 pF, sized with the drawn trim units' loads for a 0.7 C step
+XCfixed1 vg fb cap_cmim w=10.75u l=10.75u
+XCfixed2 vg fb cap_cmim w=10.75u l=10.75u
+XCfixed3 vg fb cap_cmim w=10.75u l=10.75u
+XCfixed4 vg fb cap_cmim w=10.75u l=10.75u
+XCfixed5 vg fb cap_cmim w=10.75u l=10.75u
 
 * BIT 0
 XCbit0u0 vg plate0 cap_cmim w=1.15u l=1.15u ; smallest square that meets MIM.f, Cu = 2.17 fF

@@ -1,7 +1,7 @@
 # SIZES
-set ::caps_cin_unit 33.7   ;# Cin units, eight a side
-set ::caps_cin_last 20.4   ;# ninth Cin unit a side
-set ::caps_cf0_unit 11.03  ;# Cf0 units, six a bank
+set ::caps_cin_unit 33.0   ;# Cin units, eight a side
+set ::caps_cin_last 16.3   ;# ninth Cin unit a side
+set ::caps_cf0_unit 10.75  ;# Cf0 units, six a bank
 
 # GEOMETRY HELPERS
 proc caps_snap {v} {
@@ -206,8 +206,9 @@ proc caps_switch {tag ox oy ybit yvcm yfb yplate} {
     caps_via via2 m2 m3 $xplate $yplate
 }
 
+# Buses from the south: fbp, bank p bits 0 to 4, bank n bits 4 to 0, fbn
 proc caps_bus {bank bit} {
-    expr {$bank eq "p" ? 5 - $bit : 6 + $bit}
+    expr {$bank eq "p" ? 1 + $bit : 10 - $bit}
 }
 
 # UNIT CELL
@@ -281,7 +282,7 @@ proc draw_amp_caps {} {
     set ch4_hi [expr {$cf_bottom - 1.275}]
 
     # Metal3 buses under the south side of the ring, whose Metal5 keeps the
-    # TopMetal1 bars off the plate nets: fbp, bank p bits 4 to 0, bank n bits 0 to 4, fbn.
+    # TopMetal1 bars off the plate nets
     for {set i 0} {$i < 12} {incr i} {
         set bus_y($i) [expr {$ring_y0 + 0.5 + $i * 0.7}]
     }
@@ -388,43 +389,64 @@ proc draw_amp_caps {} {
     # TRIM ARRAY
     # Rows p, n, n, p from the top; each row's TopMetal1 bar is the 1.64 um strap
     # of its units. Bits follow a ruler order, point-symmetric within each bank,
-    # and the slot that mirrors bit 0 stays empty.
-    set forward {4 3 4 2 4 3 4 1 0 4 3 4 2 4 3 4}
+    # and the slot that mirrors bit 0 holds a Metal5 patch on vss.
+    # Each plate drops through a Via4 in its own Metal5 margin and runs on Metal4
+    # under the units of the rows below, one track a row. No plate wiring sits
+    # under a bar, so every unit sees the same bar and the same neighbours.
+    set forward {4 3 4 2 4 3 4 0 1 4 3 4 2 4 3 4}
     set reverse [lreverse $forward]
-    set trim_rows [list [list p $forward 99] [list n $reverse 99] [list n $forward 8] [list p $reverse 7]]
-    set tracks {1.55 2.0 2.45 2.9}
+    set trim_rows [list [list p $forward 99] [list n $reverse 99] [list n $forward 7] [list p $reverse 8]]
+    set tracks {-0.75 -0.25 0.25 0.75}
+    set ring_top [expr {$ring_y0 + $ring_south}]
     for {set r 0} {$r < 4} {incr r} {
         lassign [lindex $trim_rows $r] bank order spare
         set yc $yt($r)
-        set t [lindex $tracks $r]
-        for {set c -1} {$c <= 16} {incr c} {
+        set xr_offset [lindex $tracks $r]
+        for {set c -2} {$c <= 17} {incr c} {
             set xc [expr {$xmid + ($c - 7.5) * $tpx}]
-            if {$c == $spare} continue
-            caps_box [expr {$xc - 1.175}] [expr {$yc - 1.175}] [expr {$xc - 1.175}] [expr {$yc - 1.175}]
-            getcell amp_caps_trim_unit
-            if {$c < 0 || $c > 15} {
-                # row-end dummy, bottom plate tied up to its own bar
+            if {$c == -1 || $c == 16} continue
+            if {$c < -1 || $c > 16} {
+                # row-end dummy, bottom plate tied up to its own bar, one slot past the shield column
+                caps_box [expr {$xc - 1.175}] [expr {$yc - 1.175}] [expr {$xc - 1.175}] [expr {$yc - 1.175}]
+                getcell amp_caps_trim_unit
                 set dir [expr {$c < 0 ? -1 : 1}]
                 caps_rect m5 [expr {$xc + $dir * 1.0}] [expr {$yc - 0.5}] [expr {$xc + $dir * 2.9}] [expr {$yc + 0.5}]
                 caps_tv1 [expr {$xc + $dir * 2.46}] $yc
                 continue
             }
-            set bit [lindex $order $c]
-            set xr [expr {$xc + $t}]
-            set yb $bus_y([caps_bus $bank $bit])
-            caps_rect m5 [expr {$xc + 1.0}] [expr {$yc - 0.25}] [expr {$xr + 0.15}] [expr {$yc + 0.25}]
-            caps_via via4 "" "" $xr $yc
-            # short risers are stretched to the Metal4 minimum area
-            set y1 [expr {min($yc, $yb) - 0.15}]
-            set y2 [expr {max($yc, $yb + 0.8) + 0.15}]
-            caps_rect m4 [expr {$xr - 0.1}] $y1 [expr {$xr + 0.1}] $y2
-            caps_via via3 "" "" $xr $yb
+            set xr [expr {$xc + $xr_offset}]
+            if {$c == $spare} {
+                caps_rect m5 [expr {$xc - 1.175}] [expr {$yc - 1.175}] [expr {$xc + 1.175}] [expr {$yc + 1.175}]
+                set yb [expr {$ring_top - 0.35}]
+                caps_via via4 "" "" $xr $yb
+            } else {
+                caps_box [expr {$xc - 1.175}] [expr {$yc - 1.175}] [expr {$xc - 1.175}] [expr {$yc - 1.175}]
+                getcell amp_caps_trim_unit
+                set yb $bus_y([caps_bus $bank [lindex $order $c]])
+                caps_via via3 "" "" $xr $yb
+            }
+            set yv [expr {$yc - 0.875}]
+            caps_via via4 "" "" $xr $yv
+            caps_rect m4 [expr {$xr - 0.1}] [expr {$yb - 0.15}] [expr {$xr + 0.1}] [expr {$yv + 0.15}]
         }
     }
 
+    # Metal5 on vss: a column in the slot beside each end unit, so that the end units
+    # see a neighbour as the others do, and strips between the rows over the risers
+    set shield_x0 [expr {$xmid - 8.5 * $tpx - 1.175}]
+    set shield_x1 [expr {$xmid + 8.5 * $tpx + 1.175}]
+    foreach x [list $shield_x0 [expr {$shield_x1 - 2.35}]] {
+        caps_rect m5 $x [expr {$ring_top - 0.5}] [expr {$x + 2.35}] [expr {$yt(0) + 1.915}]
+    }
+    for {set r 0} {$r < 3} {incr r} {
+        caps_rect m5 $shield_x0 [expr {$yt([expr {$r + 1}]) + 1.385}] $shield_x1 [expr {$yt($r) - 1.385}]
+    }
+    caps_rect m5 $shield_x0 [expr {$ring_top - 0.5}] $shield_x1 [expr {$yt(3) - 1.385}]
+    caps_rect m5 $shield_x0 [expr {$yt(0) + 1.385}] $shield_x1 [expr {$yt(0) + 1.915}]
+
     # INP AND INN LINES
     set west [expr {$x0 + 0.7}]
-    set trim_west [expr {$xmid - 8.5 * $tpx - 3.2}]
+    set trim_west [expr {$xmid - 9.5 * $tpx - 3.2}]
     set inn_lines [list [list $west $tm_lo(0) $tm_hi(0)] [list $west $tm_lo(2) $tm_hi(2)] \
         [list $trim_west [expr {$yt(0) - 0.82}] [expr {$yt(0) + 0.82}]] \
         [list $trim_west [expr {$yt(3) - 0.82}] [expr {$yt(3) + 0.82}]]]
@@ -480,7 +502,7 @@ proc draw_amp_caps {} {
     set sw_pitch 16.0
     set sw_x0 [expr {$xmid - 5 * $sw_pitch}]
     set sw_y0 6.0
-    set order {{p 4} {p 3} {p 2} {p 1} {p 0} {n 0} {n 1} {n 2} {n 3} {n 4}}
+    set order {{p 0} {p 1} {p 2} {p 3} {p 4} {n 4} {n 3} {n 2} {n 1} {n 0}}
     set south_y {vcm 2.0 trim0 2.7 trim1 3.4 trim2 4.1 trim3 4.8 trim4 5.5}
     for {set i 0} {$i < 10} {incr i} {
         lassign [lindex $order $i] bank bit

@@ -12,8 +12,9 @@ set ::core_middle_height 12.4   ;# channel between the output cell and the OTA
 set ::core_bottom_depth 7.2     ;# supply and port lane under everything
 set ::core_east_lane 8.0        ;# supply verticals and port ends east of the OTA
 
+# vss keeps the outputs off ibias, and vdd keeps hold off cmc.
 array set ::core_track_y {
-    aop 81.2 aon 82.4 ibias 83.6 cmo 84.8 vss 86.4 vdd 88.2 cmc 89.8 hold 91.0
+    aop 81.2 aon 82.4 vss 84.0 ibias 85.6 cmo 86.8 cmc 88.0 vdd 89.6 hold 91.2
 }
 array set ::core_track_width {
     aop 0.6 aon 0.6 ibias 0.6 cmo 0.6 vss 1.2 vdd 1.2 cmc 0.6 hold 0.6

@@ -9,9 +9,13 @@ set ::ota_size(rzero_segments) 2   ;# of ota_rppd_2p5
 set ::ota_pitch 0.6       ;# track and spine pitch
 set ::ota_rpitch 0.86     ;# rppd segments, implant edges abut
 set ::ota_rlength {ota_rppd_11p5 11.5 ota_rppd_17p5 17.5 ota_rppd_2p5 2.5}
-set ::ota_west_x {1.6 2.2 2.8 3.4}
+set ::ota_west_x {1.6 2.2 3.4 4.0}      ;# spines
+set ::ota_west_pin_x {1.6 2.2 2.8 3.4}  ;# pin right edges less 0.15
 set ::ota_west_nets {fbn fbp inn inp}
+set ::ota_shield_x {2.8 4.6}            ;# vss columns either side of the input spines
 set ::ota_south_nets {outp outn cmc ibias hold vdd vss}
+set ::ota_south_x {outp 90.6 outn 93.4 cmc 18.4 ibias 40.5 hold 112.3 vdd 60.0 vss 63.3}
+set ::ota_pairs {{inp inn} {fbn fbp}} ;# shielded in turn, one pair per channel
 set ::ota_ports {vdd vss ibias hold inp inn outp outn fbp fbn cmc}
 
 # GEOMETRY HELPERS
@@ -149,13 +153,12 @@ proc ota_bands {} {
         [list 1 6 {vss vbnc} {vbnc}] \
         [list 0.3 0.13 {vss holdb} {hold}]]]
 
-    # B3: PMOS in the vdd well
+    # B3: PMOS in the vdd well. The reset switches and the hold inverter sit at the right end,
+    # next to the hold pin, so hold and holdb stay a few um long.
     set a {foldn vbp}
     set b {foldp vbp}
     set fold [ota_pieces vdd [list $a $b $b $a $a $b $b $a]]
     lappend bands [dict create type p tap vdd islands [list \
-        [list 6 0.13 {inp resetn inp} {holdb holdb}] \
-        [list 0.6 0.13 {vdd holdb} {hold}] \
         [list 2.5 4 {vdd vbpc} {vbpc}] \
         [list 5 0.5 {foldn firstn} {vbpc}] \
         [list 5 0.5 {foldp firstp foldp} {vbpc vbpc}] \
@@ -165,6 +168,8 @@ proc ota_bands {} {
         [list 5 1 {outp vdd outn vdd outp vdd outn vdd outp} \
              {firstn firstp firstp firstn firstn firstp firstp firstn}] \
         [list 2.5 2 {vdd vbnc} {vbp}] \
+        [list 6 0.13 {inp resetn inp} {holdb holdb}] \
+        [list 0.6 0.13 {vdd holdb} {hold}] \
         [list 6 0.13 {inn resetp inn} {holdb holdb}]]]
 
     # B4: pseudo-resistors, one well per pair with its gate net as body. The wells sit 3.6 um
@@ -350,10 +355,26 @@ proc ota_plan {width} {
         lassign [dict get $spines $west] x hw lo hi
         lappend used [list [expr {$x - $hw}] [expr {$x + $hw}] $lo $hi]
     }
+    foreach x $::ota_shield_x {
+        lappend used [list [expr {$x - 0.15}] [expr {$x + 0.15}] -1 100]
+    }
+
+    # South pins keep their places whatever the floorplan does
+    set free {}
     foreach item $order {
         lassign $item net xpref hw lo hi
+        if {[dict exists $::ota_south_x $net]} {
+            set x [dict get $::ota_south_x $net]
+            dict set spines $net [list $x $hw $lo $hi]
+            lappend used [list [expr {$x - $hw}] [expr {$x + $hw}] $lo $hi]
+        } else {
+            lappend free $item
+        }
+    }
+    foreach item $free {
+        lassign $item net xpref hw lo hi
         # a spine that feeds a tap strip must stay over it
-        set xmin 4.4
+        set xmin 5.4
         set xmax [expr {$width - 4.4}]
         foreach a $attach {
             if {[lindex $a 0] eq $net && [lindex $a 3] eq "tap"} {
@@ -399,6 +420,41 @@ proc ota_plan {width} {
         set spans [lsort -real -index 1 $spans]
         set ends {}
         set assigned {}
+
+        # Pair block: both nets of a pair at equal length on the lowest tracks, between vss
+        # shields that also carry the channel's own vss
+        set pair {}
+        set pairspans {}
+        foreach candidate $::ota_pairs {
+            set pairspans [lmap span $spans {if {[lindex $span 0] in $candidate} {set span} else continue}]
+            if {[llength $pairspans] > 0} {
+                set pair $candidate
+                break
+            }
+        }
+        if {[llength $pairspans] > 0} {
+            set x1 [tcl::mathfunc::min {*}[lmap span $pairspans {lindex $span 1}]]
+            set x2 [tcl::mathfunc::max {*}[lmap span $pairspans {lindex $span 2}]]
+            set s1 [expr {min($x1, [tcl::mathfunc::min {*}$::ota_shield_x])}]
+            set s2 [expr {$x2 + 0.6}]
+            set merged [expr {$ch % 4 == 3 ? 0 : 3}]
+            set rest {}
+            foreach span $spans {
+                lassign $span net sx1 sx2
+                if {$net eq "vss"} {
+                    set s1 [expr {min($s1, $sx1)}]
+                    set s2 [expr {max($s2, $sx2)}]
+                } elseif {$net ni $pair} {
+                    lappend rest $span
+                }
+            }
+            lappend assigned [list vss $s1 $s2 $merged shield]
+            lappend assigned [list vss $s1 $s2 [expr {3 - $merged}] shield]
+            lassign $pair a b
+            lappend assigned [list $a $x1 $x2 1] [list $b $x1 $x2 2]
+            set ends [list $s2 $s2 $s2 $s2]
+            set spans $rest
+        }
         foreach span $spans {
             lassign $span net x1 x2
             set slot -1
@@ -605,11 +661,20 @@ proc draw_ota {} {
         }
         incr k
     }
+    set shieldy {}
     dict for {ch entry} $tracks {
         foreach span [lindex $entry 1] {
             lassign $span net x1 x2 slot
             set yt [expr {[dict get $chy $ch] + $slot * $ota_pitch}]
             ota_rect m2 [expr {$x1 - 0.15}] [expr {$yt - 0.15}] [expr {$x2 + 0.15}] [expr {$yt + 0.15}]
+            if {[lindex $span 4] eq "shield"} {
+                foreach xs $::ota_shield_x {
+                    ota_rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+                }
+                lappend shieldy $yt
+                lassign [dict get $spines vss] xs hw lo hi
+                if {$ch > $hi || $xs < $x1 || $xs > $x2} continue
+            }
             if {[dict exists $spines $net]} {
                 set xs [lindex [dict get $spines $net] 0]
                 ota_rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
@@ -630,12 +695,18 @@ proc draw_ota {} {
             set yp [lindex $westy $i]
             set y1 [expr {$yp - 0.4}]
             ota_rect m3 0 $y1 [expr {$xs + 0.15}] [expr {$yp + 0.4}]
-            ota_pin $net 0 $y1 [expr {$xs + 0.15}] [expr {$yp + 0.4}]
+            ota_pin $net 0 $y1 [expr {[lindex $::ota_west_pin_x $i] + 0.15}] [expr {$yp + 0.4}]
         } elseif {$lo < 0} {
             set y1 0
             ota_pin $net [expr {$xs - $hw}] 0 [expr {$xs + $hw}] 1.2
         }
         ota_rect m3 [expr {$xs - $hw}] $y1 [expr {$xs + $hw}] $y2
+    }
+
+    # Input shield columns, clear of the pin stubs below
+    set y2 [expr {[tcl::mathfunc::max {*}$shieldy] + 0.15}]
+    foreach xs $::ota_shield_x {
+        ota_rect m3 [expr {$xs - 0.15}] [expr {[lindex $westy 1] - 0.35}] [expr {$xs + 0.15}] $y2
     }
 
     # Port order follows the schematic
