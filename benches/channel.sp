@@ -5,13 +5,14 @@ channel at the mid trim code, one rotation after reset
 .include channel_top.inc
 .param vdd=1.2 trim_code=16
 
-* At ss transistors with bcs passives and -20 C the operating point failed at the sensor npn. A guess
-* between its cold and hot VBE converged at every corner and crossing tried. The trimmed-error bench
-* leaves the npn free, because this guess stalled its 80 C reading run.
-.nodeset v(xdut.sensor)=0.67 v(xdut.dump)=0.65
-
 .control
 save v(clk) v(hold) v(outp) v(outn) i(vdd)
+
+* OPERATING POINT
+* Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic
+* and cost about 30 s before ngspice's own transient operating point, whose 10 us then failed at ss
+* transistors, bcs passives and -20 C. A 50 us transient operating point runs at once instead.
+optran 0 0 0 100n 50u 0
 tran 100n 131u
 meas tran idd avg i(vdd) from=30u to=130u
 let idd_ua = -idd*1e6
