@@ -9,6 +9,10 @@ loop stability of amp_core: differential loop with the reset open and closed, co
 * bias path below.
 .option itl1=500 rshunt=1e14
 
+* On the extracted core's coupling capacitors, gmin stepping failed under Sparse 1.3 at ss and -20 C
+* with hold open, and converged under KLU.
+.option klu
+
 * ONE AMPLIFIER WITH ITS LOADS AND PROBES
 * Tian's probe at each break: a series voltage source and a shunt current source. The copy that
 * takes the voltage injection and the copy that takes the current injection share one operating point.
@@ -61,8 +65,10 @@ Xi vdd loop_copy level={hold} idm={dm} icm={cm}
 .nodeset v(xv.xamp.xota_foldn)=0.9 v(xv.xamp.xota_foldp)=0.9 v(xi.xamp.xota_foldn)=0.9 v(xi.xamp.xota_foldp)=0.9
 
 .control
-* A 400 us pseudo-transient finds the operating point when Newton does not.
-optran 1 1 1 100n 400u 0
+* Where Newton and gmin stepping fail, a pseudo-transient finds the operating point. It runs 4 ms,
+* because the inputs settle through the 10 MOhm bench paths with a 150 us time constant, and a
+* 400 us run left them 11 mV off with hold closed at ss and -20 C.
+optran 1 1 1 10u 4m 0
 
 * Both inputs of every run must sit within 10 mV of vcm, where the hold leaves them in the channel.
 let level = vector(2)*0

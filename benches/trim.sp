@@ -52,6 +52,11 @@ Rbias_n xamp.inn aop 100meg
 Rwell_p xamp.xota_biasp xamp.inp 1g
 Rwell_n xamp.xota_biasn xamp.inn 1g
 
+* SOLVER
+* On the extracted core's coupling capacitors Newton failed under Sparse 1.3 at ss transistors, bcs
+* passives and -20 C, and converged under KLU.
+.option klu
+
 * OPERATING POINT GUESS
 * Every code needs its own operating point. From these levels, midway between the corners, Newton
 * converges in a few iterations. If they go stale after a change to the cells, gmin stepping takes
