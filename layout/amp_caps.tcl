@@ -1,3 +1,5 @@
+source layout/pcells.tcl
+
 # SIZES
 set ::caps_cin_unit 33.0   ;# Cin units, eight a side
 set ::caps_cin_last 16.3   ;# ninth Cin unit a side
@@ -213,10 +215,7 @@ proc caps_bus {bank bit} {
 
 # UNIT CELL
 proc caps_read_units {} {
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} {set python $::env(PYTHON_EXE)}
-    file mkdir build/layout
-    exec $python layout/amp_caps_pcells.py
+    run_pcell_script layout/amp_caps_pcells.py
     gds readonly true
     gds read build/layout/amp_caps_trim_unit.gds
 }

@@ -1,3 +1,5 @@
+source layout/pcells.tcl
+
 namespace eval amp_output {
     variable filter_length 55  ;# um per stripe
     variable filter_bends 19
@@ -205,10 +207,7 @@ proc amp_output::draw {} {
 
     # KLAYOUT PCELLS
     # Magic draws rppd only straight, so the bent resistors come from the kit's PCell.
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} {set python $::env(PYTHON_EXE)}
-    file mkdir build/layout
-    exec $python layout/amp_output_pcells.py build/layout/amp_output_pcells.gds \
+    run_pcell_script layout/amp_output_pcells.py build/layout/amp_output_pcells.gds \
         build/layout/amp_output_pcells.tcl amp_output_rfilter $filter_length $filter_bends amp_output_rdegen $degen_length $degen_bends
     source build/layout/amp_output_pcells.tcl
     gds readonly true

@@ -1,3 +1,5 @@
+source layout/pcells.tcl
+
 # SIZES
 set ::ota_size(cmiller) 41.0
 set ::ota_size(cbalance) 26.0
@@ -488,10 +490,7 @@ proc draw_ota {} {
     lassign [ota_plan $width] layout low high attach spines tracks
 
     # Straight rppd segments from the kit's PCell
-    set python python3
-    if {[info exists ::env(PYTHON_EXE)]} {set python $::env(PYTHON_EXE)}
-    file mkdir build/layout
-    exec $python layout/ota_pcells.py
+    run_pcell_script layout/ota_pcells.py
     gds readonly true
     gds read build/layout/ota_pcells.gds
     load ota

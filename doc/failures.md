@@ -56,8 +56,12 @@ Each failure met while building the channel, with its cause and its fix.
 
 ## Extracted simulation
 
-- **Channel transient stalled on the extracted core.** With about 1,800 coupling capacitors, Sparse 1.3 took 0.2 s a time point and stopped at the first clock edge after hold with a time step too small. The transient benches now use KLU, which runs one rotation in about 75 s. The noise bench keeps Sparse, because KLU breaks `.noise`.
+- **Channel transient stalled on the extracted core.** With about 1,800 coupling capacitors, Sparse 1.3 took 0.2 s a time point and stopped at the first clock edge after hold with a time step too small. The transient benches now use KLU. The noise bench keeps Sparse, because KLU breaks `.noise`.
 - **Schematic amp_core inside an extracted run.** The trimmed-error bench included cells/amp_core.spice beside the netlist that signoff supplies, so a second amp_core definition could stand in for the extracted one. It now includes only the aster_pixel parent.
+
+- **Operating points on the extracted core.** Newton, gmin stepping and source stepping failed on every channel rotation and cost 30 s each before ngspice's 10 µs transient operating point, which then failed at ss transistors, bcs passives and −20 °C. The channel and trimmed-error rotations now run a 50 µs transient operating point at once. In the stability bench, gmin stepping failed under Sparse 1.3 at ss and −20 °C and converged under KLU, and with hold closed its 400 µs fallback left the inputs 11 mV off, since they settle through the 10 MΩ bench paths in about 150 µs. The fallback now runs 4 ms. The trim bench found no operating point at ss transistors, bcs passives and −20 °C under Sparse and finds it under KLU.
+- **Start-up row missed at 140 µs.** Inside the OTA the hold and holdb lines ran beside inn (13.9 fF) and the fold bias vbp (11.9 fF), so every hold edge kicked the output common mode by 9 to 10.5 mV against 3.5 mV on the schematic, past the 10 mV bound. The reset switches and the hold inverter moved next to the hold pin, the input pair's tracks run between vss shields, and in the channel below the OTA vdd now separates hold from cmc. Every coupling of hold and holdb to a sensitive node is now under 0.4 fF, and the start-up figure is 9.6 µs at tt.
+- **Trim range down 2.99 % after the coupling fix.** Evening out the trim units' coupling also lowered it by 0.06 fF a unit, so the range fell under 3 % at ss_cold while the step fell to 0.66 °C. Cf0 and Cin were made 5 % smaller, which gives 3.13 % and 0.69 °C at the worst corners.
 
 ## Sequencer cosimulation
 
