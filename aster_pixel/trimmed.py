@@ -88,8 +88,8 @@ def simulate(folder, name, circuit, params, temp_c, probes):
     control = [".control"]
     if temp_c is not None:
         control.append(f"option temp={temp_c}")
-    # The channel deck's operating point: a 50 us transient at once, with no Newton or stepping.
-    control += ["save v(clk) v(hold) v(outp) v(outn)", "optran 0 0 0 100n 50u 0", "tran 100n 131u",
+    # The channel deck's operating point and step control
+    control += ["save v(clk) v(hold) v(outp) v(outn)", "optran 0 0 0 100n 50u 0", "tran 100n 131u 0 1u",
                 *(f"print {probe}" for probe in probes),
                 "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {name}.txt v(clk) v(hold) v(outp) v(outn)", ".endc"]

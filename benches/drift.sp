@@ -20,7 +20,7 @@ Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_
 
 .control
 save v(clk) v(hold) v(outp) v(outn) v(aop) v(aon)
-tran 20n 251u
+tran 100n 251u 0 1u
 let swing = v(aop)-v(aon)
 meas tran swing_max max swing from=30u to=251u
 meas tran swing_min min swing from=30u to=251u

@@ -40,7 +40,6 @@ Each failure met while building the channel, with its cause and its fix.
 - **Common-mode spikes at every clock edge broke the start-up row.** When the chopper swapped the two 1 pF ADC capacitors, the PMOS second stage pulled up hard but pulled down with only its fixed 20 µA load, and the output common mode jumped by 12 to 21 mV for about 20 ns, so the start-up figure was 130 µs at every corner. The load gates are now coupled to the first stage through 1 pF with a 180 kΩ rppd to the bias (class AB). That left a faster 7 to 10 mV kick, from charge sharing while aop and aon were loaded unevenly, so a 1 pF MIM now sits across the outputs. The start-up figure is 8 to 11 µs.
 - **Operating point at ss_cold sensitive to the netlist.** With the class-AB devices in, the channel and drift benches at ss_cold failed with 'timestep too small' at the first time point, the sensor npn named as the trouble, and the outcome changed with the order of devices in the file. The channel, offset and drift benches now give nodesets near the reset state.
 - **Open-loop gain bench at a false operating point.** A 1 F coupling capacitor kept the inputs at 0 V during the operating-point search, so the first figures were not valid. The bench now closes its DC loop through 100 MΩ with 10 pF and searches for 10 ms.
-
 - **AC benches 8 mV off their operating point.** The noise and stability benches found their operating point by a 400 µs pseudo-transient, and the inputs, charging through the 10 MΩ bench paths, were still 8 mV low when it ended. Bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs now let Newton converge, and each AC bench prints its input level, which a row holds within 10 mV of vcm.
 - **One reading 0.28 K rms.** The output noise stayed flat to about 2 MHz and the ADC samples all of it. An rppd of about 600 kΩ between each OTA output and the chopper, with the ADC load, now cuts the band outside the loop, which gives 0.11 K rms.
 
@@ -58,7 +57,6 @@ Each failure met while building the channel, with its cause and its fix.
 
 - **Channel transient stalled on the extracted core.** With about 1,800 coupling capacitors, Sparse 1.3 took 0.2 s a time point and stopped at the first clock edge after hold with a time step too small. The transient benches now use KLU. The noise bench keeps Sparse, because KLU breaks `.noise`.
 - **Schematic amp_core inside an extracted run.** The trimmed-error bench included cells/amp_core.spice beside the netlist that signoff supplies, so a second amp_core definition could stand in for the extracted one. It now includes only the aster_pixel parent.
-
 - **Operating points on the extracted core.** Newton, gmin stepping and source stepping failed on every channel rotation and cost 30 s each before ngspice's 10 µs transient operating point, which then failed at ss transistors, bcs passives and −20 °C. The channel and trimmed-error rotations now run a 50 µs transient operating point at once. In the stability bench, gmin stepping failed under Sparse 1.3 at ss and −20 °C and converged under KLU, and with hold closed its 400 µs fallback left the inputs 11 mV off, since they settle through the 10 MΩ bench paths in about 150 µs. The fallback now runs 4 ms. The trim bench found no operating point at ss transistors, bcs passives and −20 °C under Sparse and finds it under KLU.
 - **Start-up row missed at 140 µs.** Inside the OTA the hold and holdb lines ran beside inn (13.9 fF) and the fold bias vbp (11.9 fF), so every hold edge kicked the output common mode by 9 to 10.5 mV against 3.5 mV on the schematic, past the 10 mV bound. The reset switches and the hold inverter moved next to the hold pin, the input pair's tracks run between vss shields, and in the channel below the OTA vdd now separates hold from cmc. Every coupling of hold and holdb to a sensitive node is now under 0.4 fF, and the start-up figure is 9.6 µs at tt.
 - **Trim range down 2.99 % after the coupling fix.** Evening out the trim units' coupling also lowered it by 0.06 fF a unit, so the range fell under 3 % at ss_cold while the step fell to 0.66 °C. Cf0 and Cin were made 5 % smaller, which gives 3.13 % and 0.69 °C at the worst corners.
@@ -70,7 +68,7 @@ Each failure met while building the channel, with its cause and its fix.
 
 ## Benches
 
-- **Trim bench operating point would not converge, even from the exact solution.** The pseudo-resistor wells carry only femtoamperes, so Newton, gmin and source stepping all failed with hold open. The trim bench ties each well to its input through a bench-only 1 GΩ resistor and holds each input at the reset level through another (5e-6 of gain at 50 kHz), with nodesets midway between the corners.
+- **Trim bench operating point would not converge, even from the exact solution.** The pseudo-resistor wells carry only femtoamperes, so Newton, gmin and source stepping all failed with hold open. The trim bench ties each well to its input through a bench-only 1 GΩ resistor and holds each input at the reset level through another, now 100 MΩ (5e-4 of gain at 50 kHz, alike at every code), with nodesets midway between the corners.
 - **A transient fallback passed silently.** The 400 µs transient operating point railed the outputs and gave a gain of 0.0014, because the input time constant is 13 ms. The trim bench switches that fallback off, so a failed operating point shows as fewer than 32 codes measured.
 - **A failed first operating point was masked.** Trim levels taken from the measured supply became 0, so every code ran as code 0 while 32 codes were counted. The levels now come from the vdd parameter.
 - **Control-language functions.** `max()` and `sum()` fail in ngspice control blocks. The trim bench uses `vecmax`, `vecmin` and loops.
