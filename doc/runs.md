@@ -52,21 +52,68 @@ which the noise row still absorbs.
 ## Simulator tolerance
 
 `make reltol` runs the channel at tt with the configured `reltol=1e-5` and with `reltol=1e-6`
-(vntol 1e-8 in both), extracted core, at commit d840a2e on 2026-12-20:
+(vntol 1e-8 in both), extracted core, at commit fcfccec on 2026-12-21:
 
 | reltol | reading (K) | error (%) |
 |---|---|---|
-| 1e-5 | 300.085613 | −0.021452 |
-| 1e-6 | 300.085681 | −0.021429 |
+| 1e-5 | 300.086792 | −0.021059 |
+| 1e-6 | 300.086558 | −0.021137 |
 
-The reading moved by 0.00007 K, against the 0.02 °C line of the error budget. The transient
-operating point that both rotations now use moved the tt reading by 0.004 K against ngspice's
-default sequence (Newton, gmin and source stepping, then a 10 µs transient).
+The reading moved by 0.0002 K, against the 0.02 °C line of the error budget. Two changes that made
+the rotations cheaper were checked the same way on one tt run: the 50 µs transient operating point,
+in place of ngspice's default sequence (Newton, gmin and source stepping, then a 10 µs transient),
+moved the reading by 0.004 K, and steps of up to 1 µs between edges moved it by 0.0005 K.
 
 ## Crossings
 
-CROSSINGS_TABLE
+`make crossings` runs `signoff run crossings/crossings.toml`: the channel at its mid code and the
+shortest bench of each block (trim, stability, r7_ota_gain, bias_ratio, r1_ideality, seq_chopper)
+at six crossings of the corners, with the same bars as the channel's configuration. The corners are
+ss transistors at 1.08 V and 80 °C with wcs passives and HBT (ss_hot), ff at 1.08 V and −20 °C with
+bcs (ff_cold), typical transistors at 1.2 V and 27 °C with wcs and with bcs (tt_wcs, tt_bcs), ss at
+1.08 V and −20 °C with bcs (ss_bcs) and ff at 1.32 V and 80 °C with wcs (ff_wcs).
+
+The run at commit 6a119c5 on 2026-12-21, extracted core, met every row (SIGNOFF PASS for that
+configuration). The trim and stability runs are at each crossing's own temperature and supply.
+
+| Crossing | Channel error (%) | Supply (µA) | Trim range up / down (%) | Trim step (°C) | PM diff. / CM (°) | Input level (mV) | A_OL (dB) | Unit ratio (ppm) | Chopper settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | +0.69 | 126.8 | 3.57 / 3.13 | 0.668 | 95.5 / 70.2 | 1.35 | 103.9 | −4.4 | 66 |
+| ff_cold | −0.70 | 127.6 | 3.69 / 3.23 | 0.689 | 82.2 / 63.3 | 0.88 | 99.0 | −1.0 | 24 |
+| tt_wcs | +0.62 | 127.5 | 3.57 / 3.13 | 0.668 | 90.9 / 68.5 | 0.98 | 104.3 | 0 | 21 |
+| tt_bcs | −0.78 | 127.5 | 3.69 / 3.23 | 0.689 | 84.6 / 66.5 | 0.86 | 104.3 | 0 | 21 |
+| ss_bcs | −0.69 | 119.0 | 3.69 / 3.23 | 0.689 | 86.7 / 67.4 | 0.57 | 104.0 | −5.7 | 225 |
+| ff_wcs | +0.65 | 135.0 | 3.57 / 3.13 | 0.668 | 92.4 / 68.7 | 2.01 | 102.3 | −13.8 | 12 |
+
+The npn curvature left after a 27 °C trim (r1_ideality, schematic) follows the passive corner alone:
++0.23 °C at −20 °C and −0.27 °C at 80 °C with bcs, −0.12 °C and +0.27 °C with wcs, inside the
+±0.3 °C budget line.
+
+Earlier runs of the same configuration, kept for their failures:
+
+- Commit da5b540, schematic, before the layout: the channel and the trim bench found no operating
+  point at ss_bcs (the sensor npn named in the channel, gmin and source stepping failing in the trim
+  bench), and the npn curvature rows were not judged, because the configuration did not yet say that
+  the sensor run has no supply. Every other figure met its bar. The channel's operating point and the trim bench's solver
+  were mended as described in `doc/failures.md`.
+- Commit d840a2e, extracted core: the channel met at every crossing, but the trim bench still found
+  no operating point at ss_bcs under Sparse 1.3, and the stability bench there fell back to a 400 µs
+  pseudo-transient that left the inputs 8.3 mV off and took over 20 minutes. Both benches now solve
+  with KLU, and the stability fallback runs 4 ms.
 
 ## Simulation time
 
-CI_TIME
+One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml channel --corner tt
+-j 1` on an otherwise idle 8-core machine, wall-clock time with extraction and post-processing:
+
+| Netlist | Commit | Time (s) |
+|---|---|---|
+| schematic | 81c5243 | 55.5 |
+| extracted, Sparse 1.3 | a261fbf | stopped at the first edge after hold, 3 minutes in |
+| extracted, KLU, ngspice's default operating-point sequence | 9320129 | 121.2 |
+| extracted, KLU, 50 µs transient operating point, steps of up to 1 µs | fcfccec | 74.0 |
+
+The operating point had cost about 50 s of each extracted rotation, since XSPICE solves it twice and
+each try ran Newton, gmin stepping and source stepping to failure first.
+
+CI_RUN
