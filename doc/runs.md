@@ -113,7 +113,7 @@ One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml
 | extracted, KLU, ngspice's default operating-point sequence | 9320129 | 121.2 |
 | extracted, KLU, 50 µs transient operating point, steps of up to 1 µs | fcfccec | 74.0 |
 
-The operating point had cost about 50 s of each extracted rotation, since XSPICE solves it twice and
-each try ran Newton, gmin stepping and source stepping to failure first.
+The operating point had cost about 50 s of each extracted rotation: the log shows it solved twice,
+and each time Newton, gmin stepping and source stepping ran to failure before the transient.
 
 CI_RUN
