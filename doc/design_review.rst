@@ -132,9 +132,12 @@ would eat a budget line, low otherwise.
      - CI time had no line for the layout build, extraction, DRC, LVS and the flow, and the
        channel transient had not been timed extracted.
      - medium
-     - One extracted channel transient was timed before the full run. The transient benches use
-       KLU, since Sparse 1.3 could not finish a rotation on the extracted core.
-     - The simulation times and the clean-clone CI time in ``doc/runs.md``.
+     - One extracted channel transient was timed before the full run (121 s on one thread). The
+       transient benches use KLU, since Sparse 1.3 could not finish a rotation on the extracted
+       core, and the rotations go straight to a 50 µs transient operating point and take steps of
+       up to 1 µs between edges, which brought one rotation to 74 s and moved the reading by under
+       0.005 K.
+     - The simulation times, ``make reltol`` and the clean-clone CI time in ``doc/runs.md``.
    * - D6
      - The ADC samples the whole output band, which stayed flat to about 2 MHz, so one reading
        had about 0.28 K rms of noise although the density at 50 kHz met its row.

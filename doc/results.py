@@ -10,7 +10,9 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {
-    "aster_pixel": "The channel: amp_core extracted, the unit sources and the sensor from the schematic.",
+    "aster_pixel": ("The channel: every bench that holds amp_core simulates it extracted, and the unit sources and the "
+                    "sensor from their schematics. signoff labels a run 'schematic' when any block in it is "
+                    "simulated from its schematic."),
     "amp_core": "The drawn amplifier core alone, extracted.",
 }
 CORNERS = ("tt", "ss_cold", "ff_hot")

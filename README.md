@@ -22,22 +22,24 @@ One npn13G2, collector tied to base, is biased alternately by one and by four eq
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 81c5243 on 2026-12-20 (19 minutes on 8 cores, verdict SIGNOFF OPEN), and every one is from the schematic, since nothing is drawn yet. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
+The figures below come from the clean-clone run of `.ci/run` at commit 645994d on 2026-12-21 (25 minutes on 8 cores, verdicts SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn amp_core). Every bench that holds amp_core simulates its extracted netlist (capacitance only); the unit sources and the sensor are still schematics. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed error at the mid code (%) | ±3 | −0.03 | +0.49 | −0.81 |
-| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.12 to −0.04 | +0.12 to +0.60 | −0.52 to +0.13 |
+| Untrimmed error at the mid code (%) | ±3 | −0.02 | +0.57 | −0.90 |
+| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.09 to −0.01 | −0.18 to +0.16 | −0.03 to +0.49 |
 | Mismatch samples within ±1.5 °C after their own trim, 1.08 V, −20 and 80 °C (share) | ≥ 0.9 | | 1.0 at both | |
-| Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.68 and 3.22 | 3.65 and 3.20 | 3.71 and 3.24 |
-| Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.69 | 0.68 | 0.69 |
-| Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 91.5 | 97.8 | 89.7 |
-| Common-mode phase margin (°) | ≥ 55 | 69.7 | 70.8 | 67.7 |
-| Start-up after the supply ramp (µs) | ≤ 50 | 8.3 | 10.6 | 8.3 |
-| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 30.5 | | |
-| Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 129.6 | | |
-| Residual offset after a rotation, stretch (µV) | ±20 | −0.38 | −0.03 | −0.12 |
-| Error after trim, stretch (°C) | ±0.5 | met | missed, +0.60 at 80 °C | missed, −0.52 at 80 °C |
+| Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.57 and 3.13 | 3.69 and 3.23 |
+| Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.68 | 0.67 | 0.69 |
+| Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 87.9 | 91.8 | 85.7 |
+| Common-mode phase margin, the lower of hold open and closed (°) | ≥ 55 | 67.7 | 68.9 | 66.4 |
+| Start-up after the supply ramp (µs) | ≤ 50 | 9.6 | 10.7 | 8.7 |
+| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.0 | | |
+| Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 112.6 | | |
+| Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.5 | | |
+| Residual offset after a rotation, stretch (µV) | ±20 | +0.005 | +0.07 | +0.29 |
+| Error after trim, stretch (°C) | ±0.5 | met | met | met, +0.49 at −20 °C and 1.08 V |
+| amp_core area, bounding box (µm²) | | 80,518 (374 × 215 µm) | | |
 | Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 240 | | |
 | Model against transistors after trim (°C) | ±0.2 | not built | | |
 | Sequencer flow slack and violations | ≥ 0 ns, 0 | not built | | |
@@ -46,7 +48,11 @@ The untrimmed reading of one rotation at tt, from the same run:
 
 ![Channel at tt](doc/channel_tt.png)
 
-One channel transient at tt takes 55.5 s of wall-clock time on one thread (`signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` on an otherwise idle machine, 2026-12-20, post-processing included).
+The amp_core layout, drawn by `make layout` and pictured by `make layout-plot`: the MIM array to the west, the OTA over the common-mode loop, output filter and chopper to the east.
+
+![amp_core layout](doc/amp_core_layout.png)
+
+One channel transient at tt takes 74 s of wall-clock time on one thread with the extracted core (`signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` on an otherwise idle machine, 2026-12-21, extraction and post-processing included).
 
 ## Tools
 
@@ -60,6 +66,7 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | `make test` | the same set-up, then the Python tests, `signoff run` whole on `signoff/aster_pixel.toml` and on `signoff/amp_core.toml`, and the pending list |
 | `make layout` | draws amp_core with Magic into `build/layout/amp_core.gds` (never committed) |
 | `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
+| `make layout-plot` | redraws `doc/amp_core_layout.png` from the built GDS; the plot generators in `doc/` also need the packages in `doc/requirements.txt` |
 
 `bash .ci/run` installs what is missing and runs `make test`; CI calls it on every landing.
 

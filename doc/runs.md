@@ -46,8 +46,8 @@ to 0.27 fF a unit, and the steps are even.
 | before the output filter, commit 551dd99 with today's noise bench, schematic | 639.2 | 282.0 | 30.7 |
 | with the 600 kΩ output filter, commit da5b540, schematic | 248.0 | 109.4 | 32.8 |
 
-The extracted figure is in the results table. The resistors add about 12 nV/√Hz at the input,
-which the noise row still absorbs.
+With the extracted core the clean-clone CI run at commit 645994d gives 112.6 mK and 33.0 nV/√Hz.
+The filter resistors add about 12 nV/√Hz at the input, which the noise row still absorbs.
 
 ## Simulator tolerance
 
@@ -116,4 +116,6 @@ One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml
 The operating point had cost about 50 s of each extracted rotation: the log shows it solved twice,
 and each time Newton, gmin stepping and source stepping ran to failure before the transient.
 
-CI_RUN
+The whole `.ci/run` in a clean clone with an empty HOME, at commit 645994d on 2026-12-21, took
+25 minutes 19 s on 8 cores: 20 minutes for the channel's rows, 65 s for its planted fault, and
+about 4 minutes for the drawn core's DRC, LVS, extraction, loop margins and layout fault.
