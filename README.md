@@ -75,7 +75,7 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block: `unit_sources`, `sensor`, `ota`, `cmfb`, `trim_bank`, `chopper`, and the parents `amp_core` and `aster_pixel` |
-| `layout/` | the Magic scripts that draw amp_core (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper, and `amp_core` that joins them), with the KLayout PCell scripts they call |
+| `layout/` | the Magic scripts that draw amp_core (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper, and `amp_core` that joins them), with the KLayout PCell scripts they call through `pcells.tcl` |
 | `crossings/` | the configuration of the runs at the corner crossings, outside CI |
 | `rtl/sequencer.sv` | the sequencer, with its self-checking testbench `rtl/sequencer_tb.sv` |
 | `benches/` | ngspice testbenches, one for each measurement, and the sequencer's cosimulation include and adapter |
@@ -88,11 +88,11 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 
 - The sequencer runs a frame of six clock periods: one hold period, then the five-period rotation. Hold closes the reset switches across both feedback banks and steers two units to the sensor, so the amplifier is zeroed at the centre of its swing before every rotation. The samples of the hold period are not read.
 - Each rising clock edge starts the one-unit half with chop = 1, each falling edge the four-unit half with chop = 0, so outp − outn is +G·ΔV/2 in both halves.
-- Cin is 11.87 pF per side, 3.1 % above 12 times the mid-code feedback capacitance, because the npn with Rx reads 2.8 % low in this kit. The typical channel then reads near zero error at the mid trim code (16), and the trim range is left for real gain errors. The reading's divisor stays at the nominal gain.
+- Cin is 13.5 pF per side (eight 33 µm units and one 16.3 µm unit), above 12 times the mid-code feedback capacitance by the 2.8 % that the npn with Rx reads low in this kit and by what the drawn array adds to Cf. The typical channel then reads near zero error at the mid trim code (16) with the extracted core, and the trim range is left for real gain errors. The reading's divisor stays at the nominal gain.
 - The trim procedure takes one reading at 27 °C and 1.2 V at code 16 and the reference temperature, and picks the code whose feedback capacitance scales the gain by reference/reading (`aster_pixel/trim.py`).
 - The trimmed-error bench runs the trim rotation and the reading rotation as two ngspice runs of one netlist and seed, because the cosimulated sequencer cannot be restarted within one ngspice session. It fails unless both runs print the same drawn threshold shift for every MOS device.
 - The noise figure is an estimate from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The same bench integrates the output spectrum from 100 Hz to 300 MHz for the resolution of one reading (ten samples averaged).
-- amp_core is drawn and simulated extracted, capacitance only, in every bench that holds it. The MIM array holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. The extracted trim unit loads its input by 15 % more than the schematic's, so Cf0 and Cin were sized from the extraction.
+- amp_core is drawn and simulated extracted, capacitance only, in every bench that holds it. The MIM array holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. In the array each trim unit couples about 12 % more to its input than the schematic's unit, alike for every bit, so Cf0 and Cin were sized from the extraction.
 - The transient benches solve with KLU, because the extracted core's coupling capacitors stalled Sparse 1.3. The noise bench keeps Sparse, since KLU breaks `.noise`.
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
 - Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails with hold closed, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
