@@ -593,10 +593,4 @@ proc draw_amp_caps {} {
 }
 
 # STANDALONE BUILD
-if {![info exists ::amp_core_joined]} {
-    file mkdir build/layout
-    set size [draw_amp_caps]
-    puts "amp_caps size: $size"
-    gds write build/layout/amp_caps.gds
-    quit -noprompt
-}
+build_alone amp_caps

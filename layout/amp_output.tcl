@@ -462,8 +462,5 @@ proc amp_output::draw {} {
     select clear
 }
 
-if {![info exists ::amp_core_joined]} {
-    draw_amp_output
-    gds write build/layout/amp_output.gds
-    quit -noprompt
-}
+# STANDALONE BUILD
+build_alone amp_output

@@ -737,10 +737,4 @@ proc ota_pin {net x1 y1 x2 y2} {
 }
 
 # STANDALONE BUILD
-if {![info exists ::amp_core_joined]} {
-    file mkdir build/layout
-    set size [draw_ota]
-    puts "ota size: $size"
-    gds write build/layout/ota.gds
-    quit -noprompt
-}
+build_alone ota
