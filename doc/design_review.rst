@@ -110,8 +110,9 @@ would eat a budget line, low otherwise.
        schematic's 0.69 °C toward the 0.8 °C row.
      - high
      - Trim units from the kit's PCell at 1.15 µm with a shared strap, one unit extracted before
-       the array was built, and Cf0 with Cin resized from the array's extraction (Cf0 units
-       10.1 to 10.9 µm), so the extracted step is 0.745 °C at tt.
+       the array was built, the units' coupling to their inputs made alike for every bit, and Cf0
+       with Cin resized from the array's extraction (Cf0 units 10.1 to 10.75 µm). The extracted
+       step is 0.67 to 0.69 °C with at least 3.13 % of range each way.
      - Row ``trim_step`` on the extracted core, and the one-unit extraction in ``doc/runs.md``.
    * - D2
      - One code step is three to four times the 0.2 °C agreement limit, so a model and transistors
