@@ -18,6 +18,7 @@ TRIM_TEMP_C = 27.0
 TRIM_VDD = 1.2
 PARENTS = ("cells/aster_pixel.spice",)
 FIXTURE = "benches/channel_top.inc"
+CHANNEL_DECK = "benches/channel.sp"
 TOP = ("xdut", "aster_pixel")
 MOS = re.compile(r"sg13_lv_[np]mos")
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)")
@@ -83,13 +84,20 @@ def fixture(root, folder):
     return text
 
 
-def simulate(folder, name, circuit, params, temp_c, probes):
+def rotation_analysis(root):
+    """The channel deck's operating-point and transient lines, so both benches run one rotation alike."""
+    lines = re.findall(r"(?m)^(?:optran|tran)\s.*$", (root / CHANNEL_DECK).read_text())
+    if [line.split()[0] for line in lines] != ["optran", "tran"]:
+        raise SystemExit(f"{CHANNEL_DECK} holds no single optran line followed by one tran line")
+    return lines
+
+
+def simulate(folder, name, circuit, params, temp_c, probes, analysis):
     deck = folder / f"{name}.sp"
     control = [".control"]
     if temp_c is not None:
         control.append(f"option temp={temp_c}")
-    # The channel deck's operating point and step control
-    control += ["save v(clk) v(hold) v(outp) v(outn)", "optran 0 0 0 100n 50u 0", "tran 100n 131u 0 1u",
+    control += ["save v(clk) v(hold) v(outp) v(outn)", *analysis,
                 *(f"print {probe}" for probe in probes),
                 "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {name}.txt v(clk) v(hold) v(outp) v(outn)", ".endc"]
@@ -113,15 +121,16 @@ def main():
     netlist = Path(environment("SIGNOFF_NETLIST"))
     parents = [root / name for name in PARENTS]
     probes = mos_paths([netlist.read_text(), *(path.read_text() for path in parents)])
+    analysis = rotation_analysis(root)
     circuit = "\n".join([f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"',
                          *(f'.include "{path}"' for path in parents), fixture(root, folder)])
 
     wave, trim_temp, trim_draw = simulate(folder, "trim", circuit, f".param vdd={TRIM_VDD} trim_code={trim.MID_CODE}",
-                                          TRIM_TEMP_C, probes)
+                                          TRIM_TEMP_C, probes, analysis)
     before = reading.read_temperature(reading.rotation_samples(reading.read_wrdata(wave), TRIM_VDD)[0])
     code = trim.trim_code(before, TRIM_TEMP_C + reading.KELVIN_OFFSET)
 
-    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param trim_code={code}", None, probes)
+    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param trim_code={code}", None, probes, analysis)
     if trim_draw != read_draw:
         raise SystemExit("the trim run and the reading run drew different mismatch")
     if abs(trim_temp - TRIM_TEMP_C) > 0.01 or abs(read_temp - temp_c) > 0.01:
