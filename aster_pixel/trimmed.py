@@ -72,9 +72,8 @@ def inlined(path):
     return re.sub(r"(?m)^\.include\s+(\S+)\s*$", lambda match: inlined(path.parent / match[1]), path.read_text())
 
 
-def fixture(root, folder):
-    """The channel's fixture with its includes inlined, and the cosimulated logic linked into the run folder."""
-    text = inlined(root / FIXTURE).replace("$ROOT", str(root))
+def linked(text, folder):
+    """Deck text with the cosimulated logic linked into the run folder."""
     for index, target in enumerate(re.findall(r'sim_args\s*=\s*\[\s*"([^"]+)"', text)):
         # ngspice lowers the case of this path, so the file is linked under a plain name.
         link = folder / f"cosim{index}.vvp"
@@ -82,6 +81,11 @@ def fixture(root, folder):
         link.symlink_to(Path(target).resolve())
         text = text.replace(f'"{target}"', f'"./{link.name}"')
     return text
+
+
+def fixture(root, folder):
+    """The channel's fixture with its includes inlined, and the cosimulated logic linked into the run folder."""
+    return linked(inlined(root / FIXTURE).replace("$ROOT", str(root)), folder)
 
 
 def rotation_analysis(root):
@@ -114,37 +118,46 @@ def simulate(folder, name, circuit, params, temp_c, probes, analysis):
     return folder / f"{name}.txt", float(temps[0]), drawn
 
 
-def main():
-    root = Path.cwd()
-    folder = Path(environment("SIGNOFF_DIR"))
-    temp_c, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
-    netlist = Path(environment("SIGNOFF_NETLIST"))
+def channel_circuit(root, folder, header, netlist):
+    """The channel's deck lines ahead of the analysis, and the MOS draws that both runs print."""
     parents = [root / name for name in PARENTS]
     probes = mos_paths([netlist.read_text(), *(path.read_text() for path in parents)])
-    analysis = rotation_analysis(root)
-    circuit = "\n".join([f'.include "{environment("SIGNOFF_HEADER")}"', f'.include "{netlist}"',
+    circuit = "\n".join([f'.include "{header}"', f'.include "{netlist}"',
                          *(f'.include "{path}"' for path in parents), fixture(root, folder)])
+    return circuit, probes
 
+
+def trimmed_error(root, folder, header, netlist, temp_c, vdd):
+    """Rotation at the trim conditions, the trim, and a rotation at temp_c and vdd with that code."""
+    circuit, probes = channel_circuit(root, folder, header, netlist)
+    analysis = rotation_analysis(root)
     wave, trim_temp, trim_draw = simulate(folder, "trim", circuit, f".param vdd={TRIM_VDD} trim_code={trim.MID_CODE}",
                                           TRIM_TEMP_C, probes, analysis)
     before = reading.read_temperature(reading.rotation_samples(reading.read_wrdata(wave), TRIM_VDD)[0])
     code = trim.trim_code(before, TRIM_TEMP_C + reading.KELVIN_OFFSET)
 
-    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param trim_code={code}", None, probes, analysis)
+    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param vdd={vdd} trim_code={code}", temp_c,
+                                          probes, analysis)
     if trim_draw != read_draw:
         raise SystemExit("the trim run and the reading run drew different mismatch")
     if abs(trim_temp - TRIM_TEMP_C) > 0.01 or abs(read_temp - temp_c) > 0.01:
         raise SystemExit(f"the runs were simulated at {trim_temp} C and {read_temp} C, not {TRIM_TEMP_C} C and {temp_c} C")
     after = reading.read_temperature(reading.rotation_samples(reading.read_wrdata(wave), vdd)[0])
-    error = after - (temp_c + reading.KELVIN_OFFSET)
+    return {"trim_temp_c": trim_temp, "read_temp_c": read_temp, "reading_at_trim_k": before, "trim_code": code,
+            "reading_k": after, "error_c": after - (temp_c + reading.KELVIN_OFFSET)}
 
-    print(f"trim_temp_c = {trim_temp:g}")
-    print(f"read_temp_c = {read_temp:g}")
-    print(f"reading_at_trim_k = {before:.6f}")
-    print(f"trim_code = {code}")
-    print(f"reading_k = {after:.6f}")
-    print(f"error_c = {error:.6f}")
-    print(f"within_1p5c = {int(abs(error) <= 1.5)}")
+
+def main():
+    temp_c, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
+    found = trimmed_error(Path.cwd(), Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
+                          Path(environment("SIGNOFF_NETLIST")), temp_c, vdd)
+    print(f"trim_temp_c = {found['trim_temp_c']:g}")
+    print(f"read_temp_c = {found['read_temp_c']:g}")
+    print(f"reading_at_trim_k = {found['reading_at_trim_k']:.6f}")
+    print(f"trim_code = {found['trim_code']}")
+    print(f"reading_k = {found['reading_k']:.6f}")
+    print(f"error_c = {found['error_c']:.6f}")
+    print(f"within_1p5c = {int(abs(found['error_c']) <= 1.5)}")
 
 
 if __name__ == "__main__":
