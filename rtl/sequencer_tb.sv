@@ -17,7 +17,7 @@ module sequencer_tb;
   int failures = 0;
   int cycles = 0;
   int rises_since_reset = 0;  // reference model state
-  int steer_changes = 0;
+  int steer_changes[5];  // one count per bit
   int chop_changes = 0;
   int hold_changes = 0;
   bit reset_this_half = 0;
@@ -55,18 +55,27 @@ module sequencer_tb;
     end
   endtask
 
-  // Each output may change at most once per edge, so a second event in a half is a glitch.
-  always @(steer) steer_changes++;
+  // Each output bit may change at most once per edge, so a second event in a half is a glitch.
+  // The bits of steer are counted apart, because a netlist updates them in separate delta cycles
+  // of one time step.
+  for (genvar bit_index = 0; bit_index < 5; bit_index++) begin : g_steer_bit
+    always @(steer[bit_index]) steer_changes[bit_index]++;
+  end
   always @(chop) chop_changes++;
   always @(hold) hold_changes++;
 
   task automatic check_glitches(input string where);
     int allowed;
+    int steer_most;
     allowed = reset_this_half ? 2 : 1;
-    if (steer_changes > allowed || chop_changes > allowed || hold_changes > allowed) begin
+    steer_most = 0;
+    foreach (steer_changes[bit_index]) begin
+      if (steer_changes[bit_index] > steer_most) steer_most = steer_changes[bit_index];
+    end
+    if (steer_most > allowed || chop_changes > allowed || hold_changes > allowed) begin
       failures++;
-      $display("FAIL %s at %0t ns: %0d, %0d, %0d events on steer, chop, hold", where, $time,
-               steer_changes, chop_changes, hold_changes);
+      $display("FAIL %s at %0t ns: %0d, %0d, %0d events on a steer bit, chop, hold", where, $time,
+               steer_most, chop_changes, hold_changes);
     end
   endtask
 
@@ -74,7 +83,7 @@ module sequencer_tb;
   task automatic half_period(input bit rising);
     int settle;
     settle = 2;
-    steer_changes = 0;
+    foreach (steer_changes[bit_index]) steer_changes[bit_index] = 0;
     chop_changes = 0;
     hold_changes = 0;
     reset_this_half = 0;
