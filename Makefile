@@ -4,6 +4,7 @@ CONFIGS := signoff/aster_pixel.toml signoff/amp_core.toml
 
 include rtl/sequencer.mk
 include layout/layout.mk
+include doc/datasheet.mk
 
 .PHONY: all deps test pytest signoff channel reltol crossings layout layout-plot clean
 

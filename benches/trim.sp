@@ -112,6 +112,13 @@ while code < 32
   let code = code + 1
 end
 
+* GAIN BY CODE FOR THE DATASHEET
+* Each value is written beside the constant plot's one-point scale, so the file is one row of pairs.
+wrdata trim_gain.txt gain[0] gain[1] gain[2] gain[3] gain[4] gain[5] gain[6] gain[7]
++ gain[8] gain[9] gain[10] gain[11] gain[12] gain[13] gain[14] gain[15]
++ gain[16] gain[17] gain[18] gain[19] gain[20] gain[21] gain[22] gain[23]
++ gain[24] gain[25] gain[26] gain[27] gain[28] gain[29] gain[30] gain[31]
+
 * TRIM FIGURES
 let gain_mid = gain[16]
 let range_up_pct = 100*(gain[0]/gain[16] - 1)

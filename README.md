@@ -97,4 +97,6 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
 - Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails with hold closed, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
 
+The datasheet, with the pins, timing, characteristics over the corners and the main curves, is [`doc/datasheet.md`](doc/datasheet.md).
+
 The design review and its coverage are in `doc/design_review.rst`, the design failures met in `doc/failures.md`.

@@ -1,0 +1,201 @@
+# Aster-pixel datasheet
+
+Aster-pixel is a temperature-sensing channel for CMOS image sensors, a hard macro in IHP SG13G2. Copies are placed in the pixel array and feed the column ADCs, and each copy gives the imager a die temperature for its dark-signal and conversion-gain corrections. After one gain trim at 27 °C the channel reads within ±1.0 °C from −20 to 80 °C on a 1.08 to 1.32 V supply.
+
+One npn13G2, collector tied to base, is fed alternately by one and by four unit currents of 1 µA. Its VBE steps by (kT/q)·ln 4 every half clock period, and the single unit rotates through five sources, so unit mismatch averages out over one rotation. A capacitive-feedback amplifier with a gain of 12 amplifies the step, an output chopper demodulates it, and the column ADC takes ten samples of outp − outn per rotation. The mean of those ten samples divided by 716.7 µV/K is the temperature in kelvin.
+
+The macro is used as follows:
+
+- The imager supplies vdd, a temperature-independent 1 µA reference current at iref, vcm at 0.5 V from the column ADC and a 50 kHz clock to the sequencer.
+- The sequencer (`rtl/sequencer.sv`) drives steer0 to steer4, chop and hold. It is a separate logic block and is not part of `.subckt aster_pixel`.
+- The column ADC samples outp − outn 0.5 µs before every clock edge, and the imager averages the ten samples of each rotation.
+- A trim code is found once per die at 27 °C (see [Trim procedure](#trim-procedure)) and held static on trim0 to trim4.
+
+## Block diagram
+
+```
+                 vdd   iref                                 vcm   trim0..4
+                  |     |                                    |       |
+ steer0..4 --> +--v-----v--------+   sensor    +-------------v-------v----------------+
+               | unit_sources    |------+----->| amp_core (drawn)                     |
+               | five 1 uA units |      |      | Cin -> ota -> filter -> chopper -----|--> outp, outn
+               | and their       |--+   |      | Cf trim banks, cmfb, reset switches  |    to the column ADC
+               | steering pairs  |  |   |      +--------^------------------^----------+
+               +-------+---------+  |   |               |                  |
+                       | ibias      |   |               |              hold, chop
+                       +------------|---|---------------+
+                               dump |   |
+                          +---------v---v--------+
+                          | sensor: npn at       |
+                          | sensor, dump npn, Rx |
+                          +----------------------+
+
+ sequencer (RTL, outside the subcircuit): clk, rst_n --> steer0..4, chop, hold
+```
+
+The cross resistor Rx between the sensor and the dump npn cancels the drift of the npn's ideality with temperature. The filter is an rppd of about 600 kΩ on each amplifier output, which with the ADC load limits the output noise band.
+
+## Pins
+
+The ports of `.subckt aster_pixel` in `cells/aster_pixel.spice`, in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order.
+
+| Pin | Direction | Value |
+|---|---|---|
+| vdd | supply | 1.08 to 1.32 V, analog blocks and switch drivers |
+| vss | supply | 0 V. The sensor's Kelvin return (sref) joins vss at the sensor. |
+| iref | in | 1 µA drawn from the pin by an external sink, temperature-independent |
+| vcm | in | 0.5 V from the column ADC (10 kΩ source in the testbenches) |
+| steer0 to steer4 | in | from the sequencer, CMOS levels. A high bit steers its unit to the sensor. |
+| chop | in | from the sequencer. High crosses the output pair. |
+| hold | in | from the sequencer. High closes the reset switches across both feedback banks. |
+| trim0 to trim4 | in | static trim code, trim4 is the MSB, 16 is the mid code. A high bit adds its unit to Cf and lowers the gain. |
+| outp, outn | out | to the column ADC, 1 pF to vss on each side. The demodulated difference is 716.7 µV/K (215 mV at 27 °C). |
+
+The sequencer's own ports are clk (in, 50 kHz), rst_n (in, asynchronous, low active) and the outputs steer[4:0], chop and hold that drive the pins above.
+
+## Operating conditions
+
+| Parameter | Min | Typ | Max | Unit |
+|---|---|---|---|---|
+| Supply vdd | 1.08 | 1.2 | 1.32 | V |
+| Junction temperature | −20 | 27 | 80 | °C |
+| Reference current at iref | | 1 | | µA |
+| vcm | | 0.5 | | V |
+| Clock frequency (50 % duty) | | 50 | | kHz |
+| ADC sampling capacitance per side | | 1 | | pF |
+| ADC sampling instant before each clock edge | | 0.5 | | µs |
+
+The channel has been simulated only at 50 kHz, with 1 ns clock edges through 1 kΩ.
+
+## Electrical characteristics
+
+Typ is the tt corner. Min and max are the extremes over the three corners below, with the corner that sets each of them in parentheses. No figure comes from the model.
+
+| Corner | Transistors | Supply (V) | Temperature (°C) | Resistors, capacitors, HBT |
+|---|---|---|---|---|
+| tt | tt | 1.2 | 27 | typical |
+| ss_cold | ss | 1.08 | −20 | wcs |
+| ff_hot | ff | 1.32 | 80 | bcs |
+
+The run column names where each figure was made:
+
+- CI is the clean-clone run of `.ci/run` at commit 645994d on 2026-12-21, whose whole table is in `doc/results.md`.
+- DS is a `signoff sim` run made for this datasheet at commit 690c883 (one bench, one corner, `-j 1` or `-j 2`). The circuits, benches and layout of 690c883 are those of 645994d, and the tt runs of the trim, stability, channel and noise benches gave the CI figures to every printed digit.
+
+The netlist column says what was simulated. Extracted means the bench holds only amp_core, simulated from its layout extraction (capacitance only). Mixed means the extracted amp_core with the unit sources and the sensor from their schematics, which signoff labels as schematic.
+
+| Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
+|---|---|---|---|---|---|---|---|
+| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | CI | mixed |
+| Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | mixed |
+| Error before trim | code 16, each corner at its own supply and temperature | −0.90 (ff_hot) | −0.02 | +0.57 (ss_cold) | % | CI | mixed |
+| Error before trim, in kelvin | as above, reading minus temperature | −3.16 (ff_hot) | −0.06 | +1.45 (ss_cold) | K | DS | mixed |
+| Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 95.4 (ss_cold) | 112.6 | 130.7 (ff_hot) | mK rms | CI at tt, DS at the others | mixed |
+| Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.1 (ss_cold) | 33.0 | 38.3 (ff_hot) | nV/√Hz | CI at tt, DS at the others | mixed |
+| Conversion time | one frame of six clock periods at 50 kHz | | 120 | | µs | `rtl/sequencer.sv`, checked by the sequencer bench in CI | RTL |
+| Supply current | i(vdd) averaged from 30 to 130 µs of a frame | 119.0 (ss_cold) | 127.5 | 135.0 (ff_hot) | µA | CI at tt, DS at the others | mixed |
+| Energy per reading E | supply current × vdd × 120 µs | 15.4 (ss_cold) | 18.4 | 21.4 (ff_hot) | nJ | computed from the rows above | mixed |
+| Resolution figure of merit | E × σ², both at the same corner | 140 (ss_cold) | 233 | 365 (ff_hot) | pJ·K² | computed from the rows above | mixed |
+| Differential phase margin | lower of hold open and closed, 1 pF ADC load | 85.7 (ff_hot) | 87.9 | 91.8 (ss_cold) | ° | CI | extracted |
+| Common-mode phase margin | as above | 66.4 (ff_hot) | 67.7 | 68.9 (ss_cold) | ° | CI | extracted |
+| Trim range up | code 0 against code 16, 27 °C and 1.2 V | 3.57 (ss_cold) | 3.63 | 3.69 (ff_hot) | % of gain | CI | extracted |
+| Trim range down | code 16 against code 31, 27 °C and 1.2 V | 3.13 (ss_cold) | 3.18 | 3.23 (ff_hot) | % of gain | CI | extracted |
+| Largest trim step | between adjacent codes, as a reading change at 27 °C | 0.668 (ss_cold) | 0.678 | 0.689 (ff_hot) | °C | CI | extracted |
+| Smallest trim step | as above | 0.627 (ss_cold) | 0.635 | 0.645 (ff_hot) | °C | DS | extracted |
+| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.7 (ff_hot) | 9.6 | 10.7 (ss_cold) | µs | CI | mixed |
+| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | +0.005 (tt) | +0.005 | +0.29 (ff_hot) | µV | CI | mixed |
+| amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI, and `make layout` at 690c883 | layout |
+
+Notes on the table:
+
+- The noise and resolution figures are estimates from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The resolution integrates the whole output band and divides by √10 for the ten samples of a reading.
+- At ss_cold the noise bench left the amplifier inputs 10.09 mV from vcm, just outside the 10 mV that the bench is held to at tt, so the ss_cold noise and resolution figures carry that caveat. At ff_hot the inputs were 1.85 mV from vcm.
+- The supply current is that of the transistor blocks. The sequencer is cosimulated RTL, so its cells are not in the figure.
+- What the trim leaves is a gain error, so it grows in proportion to absolute temperature. Half of the largest step at 27 °C (0.34 °C at ff_hot) becomes about 0.41 °C at 80 °C.
+- The mismatch row has one figure only, because the specification runs mismatch at ss_cold alone.
+
+Left out, because no run is behind them:
+
+- Accuracy from the model and the model's agreement with the transistors, since the model is not built yet.
+- Area of the whole macro. Only amp_core is drawn, while the unit sources, the sensor and the sequencer have no layout yet.
+- Timing slack of the sequencer, whose OpenROAD flow is not built yet.
+
+## Timing
+
+The sequencer registers its outputs on both clock edges. Each rising edge starts a one-unit half with chop high, and each falling edge starts a four-unit half with chop low, so outp − outn is +G·ΔV/2 in both halves. A frame is six clock periods (120 µs): one hold period, then the five-period rotation.
+
+| Frame period | Clock half | steer4..steer0 | chop | hold | ADC sample read |
+|---|---|---|---|---|---|
+| reset (rst_n low) | either | 00011 | 0 | 1 | no |
+| 0 (hold) | high | 00011 | 0 | 1 | no |
+| 0 (hold) | low | 00011 | 0 | 1 | no |
+| 1 | high | 00001 | 1 | 0 | yes |
+| 1 | low | 11110 | 0 | 0 | yes |
+| 2 | high | 00010 | 1 | 0 | yes |
+| 2 | low | 11101 | 0 | 0 | yes |
+| 3 | high | 00100 | 1 | 0 | yes |
+| 3 | low | 11011 | 0 | 0 | yes |
+| 4 | high | 01000 | 1 | 0 | yes |
+| 4 | low | 10111 | 0 | 0 | yes |
+| 5 | high | 10000 | 1 | 0 | yes |
+| 5 | low | 01111 | 0 | 0 | yes |
+
+After period 5 the next rising edge starts period 0 again. While hold is high, two units feed the sensor and the reset switches close, so the amplifier is zeroed at the centre of its swing before every rotation. The samples of the hold period must be discarded.
+
+- rst_n is asynchronous and low active. It sets the reset state above at once.
+- The first rising edge after rst_n rises starts a hold period, and hold falls at the second rising edge. The first reading is complete 120 µs after the first rising edge.
+- Each sample is taken 0.5 µs before the clock edge that ends its half period.
+- Apart from reset, hold changes at rising clock edges only.
+
+The table follows `rtl/sequencer.sv`, and the sequencer's self-checking bench checks every output on every edge. The waveform of one frame at tt is among the curves below.
+
+## Trim procedure
+
+The gain trim needs one reading at a known temperature near 27 °C:
+
+1. Hold the die at the reference temperature with vdd at 1.2 V and the code at 16.
+2. Take one reading, the mean of the ten samples of a rotation divided by 716.7 µV/K.
+3. Pass the reading and the reference temperature to `aster_pixel.trim.trim_code`, and hold the code it returns on trim0 to trim4.
+
+The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The code is rounded to the nearest step, so up to half a step (about 0.35 °C) is left at the trim temperature.
+
+The readings below are those of the channel bench at code 16, 27 °C and 1.2 V, with the process and passives of each corner (DS runs, mixed netlist). Run from the project root:
+
+```python
+from aster_pixel import trim
+
+readings = {"tt": 300.086792, "ss_cold": 302.017745, "ff_hot": 297.758865}
+for corner, reading_k in readings.items():
+    code = trim.trim_code(reading_k, reference_k=300.15)
+    print(f"{corner:8s} {reading_k:.3f} K  ->  trim code {code}")
+```
+
+```
+tt       300.087 K  ->  trim code 16
+ss_cold  302.018 K  ->  trim code 19
+ff_hot   297.759 K  ->  trim code 12
+```
+
+## Curves
+
+Every curve is made by a script in `doc/` and names in the figure the run that made it. `make datasheet` builds the cosimulated sequencer and the layout, runs the trim and stability benches at the three corners and the channel at tt (`signoff sim` into `build/datasheet/`), and redraws the pictures. It takes about three minutes on two cores and is not part of CI. The generators need the packages in `doc/requirements.txt`, and `doc/plot_layout.py` runs with the Python that has the klayout module (`PYTHON_EXE`).
+
+The trim transfer of the extracted amp_core at 27 °C and 1.2 V, from the trim bench (`doc/plot_trim.py`). The gain falls by about 0.22 % for each code, and the reading step stays under the 0.8 °C limit at every code.
+
+![Trim transfer](trim_transfer.png)
+
+The return ratio of the differential and common-mode loops with the 1 pF ADC load, from the stability bench (`doc/plot_loops.py`). At tt both hold states are drawn, and at the other corners the one with hold closed, which has the lower margin there.
+
+![Loop gain and phase](loop_gain.png)
+
+One frame of the channel at tt and code 16, untrimmed, from the channel bench with the extracted core (`doc/plot_channel.py`). The dots are the ten ADC samples of the rotation.
+
+![Channel at tt](channel_tt.png)
+
+The amp_core layout (`doc/plot_layout.py`). The MIM array for Cin and both feedback banks is to the west, the OTA over the common-mode loop, output filter and chopper to the east.
+
+![amp_core layout](amp_core_layout.png)
+
+## Accuracy against temperature
+
+The model sweep is added by make sweeps.
