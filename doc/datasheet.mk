@@ -2,7 +2,7 @@
 # Outside CI. The benches run one after the other on at most two cores, and every plot names the
 # commit that its runs were made at.
 DATASHEET_RUNS := build/datasheet
-DATASHEET_CORNERS := tt ss_cold ff_hot
+DATASHEET_CORNERS ?= tt ss_cold ff_hot
 DATASHEET_COMMIT = $(shell git describe --always --dirty 2>/dev/null || echo "an unknown commit")
 DATASHEET_SIM = signoff sim $(CONFIG)
 
@@ -20,7 +20,8 @@ datasheet: datasheet-runs
 datasheet-deps: deps
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r doc/requirements.txt
 
-# Trim and stability take seconds a corner, the channel about 75 s at tt.
+# The stability bench takes 3 to 4 minutes at ss_cold and ff_hot, where every operating point falls
+# back to its 4 ms pseudo-transient. DATASHEET_CORNERS=tt draws tt alone in about 2 minutes.
 datasheet-runs: all datasheet-deps
 	for corner in $(DATASHEET_CORNERS); do \
 		$(DATASHEET_SIM) trim --corner $$corner -j 2 --out $(DATASHEET_RUNS)/trim_$$corner || exit 1; \

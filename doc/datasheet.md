@@ -37,7 +37,7 @@ The cross resistor Rx between the sensor and the dump npn cancels the drift of t
 
 ## Pins
 
-The ports of `.subckt aster_pixel` in `cells/aster_pixel.spice`, in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order.
+The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order.
 
 | Pin | Direction | Value |
 |---|---|---|
@@ -49,7 +49,7 @@ The ports of `.subckt aster_pixel` in `cells/aster_pixel.spice`, in netlist orde
 | chop | in | from the sequencer. High crosses the output pair. |
 | hold | in | from the sequencer. High closes the reset switches across both feedback banks. |
 | trim0 to trim4 | in | static trim code, trim4 is the MSB, 16 is the mid code. A high bit adds its unit to Cf and lowers the gain. |
-| outp, outn | out | to the column ADC, 1 pF to vss on each side. The demodulated difference is 716.7 µV/K (215 mV at 27 °C). |
+| outp, outn | out | to the column ADC, 1 pF to vss on each side. The mean of the demodulated difference is 716.7 µV/K (215 mV at 27 °C). |
 
 The sequencer's own ports are clk (in, 50 kHz), rst_n (in, asynchronous, low active) and the outputs steer[4:0], chop and hold that drive the pins above.
 
@@ -157,7 +157,7 @@ The gain trim needs one reading at a known temperature near 27 °C:
 2. Take one reading, the mean of the ten samples of a rotation divided by 716.7 µV/K.
 3. Pass the reading and the reference temperature to `aster_pixel.trim.trim_code`, and hold the code it returns on trim0 to trim4.
 
-The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The code is rounded to the nearest step, so up to half a step (about 0.35 °C) is left at the trim temperature.
+The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The code is rounded to the nearest step, so up to half a step (about 0.34 °C) is left at the trim temperature.
 
 The readings below are those of the channel bench at code 16, 27 °C and 1.2 V, with the process and passives of each corner (DS runs, mixed netlist). Run from the project root:
 
@@ -178,7 +178,7 @@ ff_hot   297.759 K  ->  trim code 12
 
 ## Curves
 
-Every curve is made by a script in `doc/` and names in the figure the run that made it. `make datasheet` builds the cosimulated sequencer and the layout, runs the trim and stability benches at the three corners and the channel at tt (`signoff sim` into `build/datasheet/`), and redraws the pictures. It takes about three minutes on two cores and is not part of CI. The generators need the packages in `doc/requirements.txt`, and `doc/plot_layout.py` runs with the Python that has the klayout module (`PYTHON_EXE`).
+Every curve is made by a script in `doc/` and names in the figure the run that made it, with its commit. `make datasheet` builds the cosimulated sequencer and the layout, runs the trim and stability benches at the three corners and the channel at tt (`signoff sim` into `build/datasheet/`), and redraws the pictures. It takes about nine minutes on two cores and is not part of CI. Seven of them go to the stability bench at ss_cold and ff_hot, where every operating point falls back to the bench's 4 ms pseudo-transient, and `make datasheet DATASHEET_CORNERS=tt` draws tt alone in about two minutes. The generators need the packages in `doc/requirements.txt`, and `doc/plot_layout.py` runs with the Python that has the klayout module (`PYTHON_EXE`).
 
 The trim transfer of the extracted amp_core at 27 °C and 1.2 V, from the trim bench (`doc/plot_trim.py`). The gain falls by about 0.22 % for each code, and the reading step stays under the 0.8 °C limit at every code.
 
@@ -188,7 +188,7 @@ The return ratio of the differential and common-mode loops with the 1 pF ADC loa
 
 ![Loop gain and phase](loop_gain.png)
 
-One frame of the channel at tt and code 16, untrimmed, from the channel bench with the extracted core (`doc/plot_channel.py`). The dots are the ten ADC samples of the rotation.
+The first frame after reset of the channel at tt and code 16, untrimmed, from the channel bench with the extracted core (`doc/plot_channel.py`). The dots are the ten ADC samples of the rotation.
 
 ![Channel at tt](channel_tt.png)
 
