@@ -1,13 +1,14 @@
 PYTHON ?= python3
 CONFIG := signoff/aster_pixel.toml
 CONFIGS := signoff/aster_pixel.toml signoff/amp_core.toml
+SWEEP_CORES ?= 6
 
 include rtl/sequencer.mk
 include layout/layout.mk
 include flow/flow.mk
 include doc/datasheet.mk
 
-.PHONY: all deps test pytest signoff channel reltol crossings layout layout-plot clean
+.PHONY: all deps test pytest signoff channel reltol crossings sweeps layout layout-plot clean
 
 all: build/rtl/sequencer_cosim.vvp build/layout/amp_core.gds
 
@@ -38,6 +39,10 @@ reltol: all deps
 # Each block's shortest bench and the channel at the crossings of the corners, outside CI.
 crossings: all deps
 	signoff run crossings/crossings.toml
+
+# The model's sweeps from block runs at each corner, outside CI. The curves go to build/sweeps/.
+sweeps: all deps
+	signoff run sweeps/sweeps.toml -j $(SWEEP_CORES)
 
 clean:
 	rm -rf build

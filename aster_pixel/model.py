@@ -68,8 +68,6 @@ def npn_ideality(step_exact_v, temp_k):
 
 def ratio_term(step_units_v, step_exact_v):
     """ln r / ln 4: what the unit sources' residual ratio error at their two drain voltages leaves."""
-    if step_units_v <= 0:
-        raise ValueError(f"the sensor step must be positive, not {step_units_v}")
     return step_units_v / step_exact_v
 
 
@@ -181,3 +179,25 @@ def own_code(parameters_at_trim):
     """The code that the trim procedure picks from the model's reading at the mid code."""
     before = reading_k(parameters_at_trim, trim.MID_CODE)
     return trim.trim_code(before, number(parameters_at_trim, "temp_c") + reading.KELVIN_OFFSET)
+
+
+# ERROR SPLIT
+
+def error_split(at_trim, at_row, code):
+    """The trimmed error in kelvin by cause, to first order in each factor's change from the trim.
+
+    The trim leaves the product of the factors near one at 27 C, and its remainder is the
+    quantization. Each factor's relative change from the trim conditions to the row then adds its
+    share of the reading, and the offset adds its own change. What the first order misses is 'rest'.
+    """
+    trim_k = number(at_trim, "temp_c") + reading.KELVIN_OFFSET
+    temp_k = number(at_row, "temp_c") + reading.KELVIN_OFFSET
+    before, after = terms(at_trim, code), terms(at_row, code)
+    product = before["gain"] * before["loop"] * before["droop"] * before["ideality"] * before["ratio"]
+    split = {"quantization": temp_k * (product + before["offset_k"] / trim_k - 1)}
+    for cause, factor in (("curvature", "ideality"), ("ratio", "ratio"), ("gain", "gain"), ("loop", "loop"),
+                          ("droop", "droop")):
+        split[cause] = temp_k * (after[factor] / before[factor] - 1)
+    split["offset"] = after["offset_k"] - before["offset_k"] * temp_k / trim_k
+    split["rest"] = trimmed_error(at_row, code) - sum(split.values())
+    return split

@@ -205,6 +205,9 @@ def main():
     report("loop_ppm", (factors["loop"] - 1) * 1e6, 2)
     report("droop_ppm", (factors["droop"] - 1) * 1e6, 2)
     report("offset_mk", factors["offset_k"] * 1e3, 4)
+    blocks.add_codes(at_trim, [code], trimmed.TRIM_VDD, "trim")
+    for cause, share in model.error_split(at_trim, at_row, code).items():
+        report(f"split_{cause}_c", share)
     report("reading_sigma_mk", model.noise_term(blocks.output_noise(temp_c, vdd, "row")) * 1e3, 2)
     report("delta_c", error - transistors["error_c"])
 
