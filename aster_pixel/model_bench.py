@@ -8,6 +8,7 @@ signoff gives, each in its own ngspice run in the run folder.
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -169,20 +170,28 @@ def main():
     folder = Path(trimmed.environment("SIGNOFF_DIR"))
     header, netlist = trimmed.environment("SIGNOFF_HEADER"), Path(trimmed.environment("SIGNOFF_NETLIST"))
     temp_c, vdd = float(trimmed.environment("SIGNOFF_TEMP")), float(trimmed.environment("SIGNOFF_VDD"))
-    blocks = Blocks(root, folder, header, netlist)
 
-    # TRANSISTORS
-    transistors = trimmed.trimmed_error(root, folder, header, netlist, temp_c, vdd)
+    # The block runs need no result of the transistor channel until the end, so they run beside it
+    # in a folder of their own, one ngspice run at a time on each side.
+    (folder / "blocks").mkdir(exist_ok=True)
+    blocks = Blocks(root, folder / "blocks", header, netlist)
+    with ThreadPoolExecutor(max_workers=1) as channel:
+        transistor_run = channel.submit(trimmed.trimmed_error, root, folder, header, netlist, temp_c, vdd)
+
+        # MODEL AT THE TRIM CONDITIONS, FOR ITS OWN PICK
+        at_trim = blocks.parameters(trimmed.TRIM_TEMP_C, trimmed.TRIM_VDD, trim.MID_CODE, "trim")
+        own = model.own_code(at_trim)
+
+        # MODEL AT THE ROW
+        # The amplifier's own rotations run at the model's pick, since the transistors' is not known yet.
+        same = abs(temp_c - trimmed.TRIM_TEMP_C) < 0.01 and abs(vdd - trimmed.TRIM_VDD) < 1e-6
+        at_row = at_trim if same else blocks.parameters(temp_c, vdd, own, "row")
+        noise = blocks.output_noise(temp_c, vdd, "row")
+        transistors = transistor_run.result()
+
     code = transistors["trim_code"]
-
-    # MODEL AT THE TRIM CONDITIONS, FOR ITS OWN PICK
-    at_trim = blocks.parameters(trimmed.TRIM_TEMP_C, trimmed.TRIM_VDD, trim.MID_CODE, "trim")
-    own = model.own_code(at_trim)
-
-    # MODEL AT THE ROW
-    same = abs(temp_c - trimmed.TRIM_TEMP_C) < 0.01 and abs(vdd - trimmed.TRIM_VDD) < 1e-6
-    at_row = at_trim if same else blocks.parameters(temp_c, vdd, code, "row")
     blocks.add_codes(at_row, [code, own], vdd, "row")
+    blocks.add_codes(at_trim, [code], trimmed.TRIM_VDD, "trim")
     error = model.trimmed_error(at_row, code)
     factors = model.terms(at_row, code)
     capacitance = model.matrix(at_row, code)
@@ -205,10 +214,9 @@ def main():
     report("loop_ppm", (factors["loop"] - 1) * 1e6, 2)
     report("droop_ppm", (factors["droop"] - 1) * 1e6, 2)
     report("offset_mk", factors["offset_k"] * 1e3, 4)
-    blocks.add_codes(at_trim, [code], trimmed.TRIM_VDD, "trim")
     for cause, share in model.error_split(at_trim, at_row, code).items():
         report(f"split_{cause}_c", share)
-    report("reading_sigma_mk", model.noise_term(blocks.output_noise(temp_c, vdd, "row")) * 1e3, 2)
+    report("reading_sigma_mk", model.noise_term(noise) * 1e3, 2)
     report("delta_c", error - transistors["error_c"])
 
 

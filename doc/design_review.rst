@@ -52,7 +52,9 @@ would eat a budget line, low otherwise.
        period is 0.11 % (0.4 °C at 80 °C, fast corner), and the trim cannot remove it.
      - medium
      - Pseudo-resistors above 100 GΩ at ff, 80 °C and 0.3 V across, reset switch open.
-     - Bench ``r5_pseudo_resistor`` (row ``pseudo_resistor``), and the droop term of the model.
+     - Bench ``r5_pseudo_resistor`` (row ``pseudo_resistor``), and the droop term of the model,
+       which is taken from a transient rotation of the amplifier alone, because the DC figure
+       rests on the floating wells' operating point (``doc/failures.md``, Model).
    * - R6
      - Without a curvature correction the npn alone reads +3.2 % at 80 °C, outside the ±3 %
        function row, and spends 2.3 % of the trim range.
@@ -118,8 +120,10 @@ would eat a budget line, low otherwise.
      - One code step is three to four times the 0.2 °C agreement limit, so a model and transistors
        that pick their own codes can differ by a whole step.
      - high
-     - The model is to be evaluated at the transistor trim's code, with its own pick printed apart.
-     - Not built yet: the model and its bench are on ``signoff/pending``.
+     - The model bench evaluates the model at the code that the transistor trim picked, prints
+       the model's own pick and its error apart, and feeds the sensor run with the currents that
+       the unit-source run gives at the sensor's two voltages.
+     - Row ``model_agreement``, and ``tests/test_model.py`` (the reading at a given code).
    * - D3
      - The AC benches held their inputs through bench-only resistors, and nothing showed where the
        inputs sat. A 400 µs pseudo-transient in fact left them 8 mV low.

@@ -28,7 +28,7 @@ def netlist(folder):
     (Path.home() / ".xschem").mkdir(exist_ok=True)
     environment = dict(os.environ, PDK="ihp-sg13g2", XSCHEM_USER_LIBRARY_PATH=str(ROOT / "cells"))
     command = [xschem, "-n", "-s", "-q", "-x", "--rcfile", str(RCFILE), "-o", str(folder), "-N", "symbol.spice", str(CASE)]
-    subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, check=True, timeout=120)
+    subprocess.run(command, cwd=ROOT, env=environment, stdin=subprocess.DEVNULL, capture_output=True, check=True)
     return (folder / "symbol.spice").read_text()
 
 

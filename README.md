@@ -56,7 +56,7 @@ One channel transient at tt takes 74 s of wall-clock time on one thread with the
 
 ## Tools
 
-The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its OSDI models and Icarus Verilog 13 with ngspice's `ivlng` cosimulation library, Magic 8.3, netgen and KLayout with a Python that has its `klayout` module (`PYTHON_EXE`), GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the machine's sign-off command. `signoff run` judges each configuration in `signoff/`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
+The project needs the IHP SG13G2 kit under `PDK_ROOT`, ngspice 45 with its OSDI models and Icarus Verilog 13 with ngspice's `ivlng` cosimulation library, Magic 8.3, netgen and KLayout with a Python that has its `klayout` module (`PYTHON_EXE`), OpenROAD-flow-scripts under `FLOW_HOME` with OpenROAD and a Yosys that has `read_slang` built in, xschem, GNU make, Python 3 with the packages in `requirements.txt`, and `signoff`, the machine's sign-off command. `signoff run` judges each configuration in `signoff/`, and its last line is the verdict: only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is on the pending list, `signoff/pending`.
 
 On a fresh machine with those tools, two commands do all the set-up and the work:
 
@@ -66,6 +66,9 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | `make test` | the same set-up, then the Python tests, `signoff run` whole on `signoff/aster_pixel.toml` and on `signoff/amp_core.toml`, and the pending list |
 | `make layout` | draws amp_core with Magic into `build/layout/amp_core.gds` (never committed) |
 | `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
+| `make flow` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners and runs its bench on the routed netlist (the `flow` bench runs it in CI) |
+| `make sweeps` | the model's sweeps against temperature, trim code and mismatch at each corner, outside CI, into `build/sweeps/` |
+| `make datasheet` | runs the benches behind the datasheet's curves and redraws them, outside CI |
 | `make layout-plot` | redraws `doc/amp_core_layout.png` from the built GDS; the plot generators in `doc/` also need the packages in `doc/requirements.txt` |
 
 `bash .ci/run` installs what is missing and runs `make test`; CI calls it on every landing.
@@ -74,12 +77,14 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 
 | Path | Contents |
 |---|---|
-| `cells/` | one SPICE subcircuit for each block: `unit_sources`, `sensor`, `ota`, `cmfb`, `trim_bank`, `chopper`, and the parents `amp_core` and `aster_pixel` |
+| `cells/` | one SPICE subcircuit for each block: `unit_sources`, `sensor`, `ota`, `cmfb`, `trim_bank`, `chopper`, and the parents `amp_core` and `aster_pixel`, with the macro's xschem symbol `aster_pixel.sym` |
 | `layout/` | the Magic scripts that draw amp_core (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper, and `amp_core` that joins them), with the KLayout PCell scripts they call through `pcells.tcl` |
 | `crossings/` | the configuration of the runs at the corner crossings, outside CI |
+| `sweeps/` | the configuration of the model's sweeps, outside CI |
+| `flow/` | the sequencer's OpenROAD flow script, its settings, constraints and hooks |
 | `rtl/sequencer.sv` | the sequencer, with its self-checking testbench `rtl/sequencer_tb.sv` |
 | `benches/` | ngspice testbenches, one for each measurement, and the sequencer's cosimulation include and adapter |
-| `aster_pixel/` | the reading, the trim procedure, the phase-margin measurement and the trimmed-error bench, in Python |
+| `aster_pixel/` | the reading, the trim procedure, the phase-margin measurement, the trimmed-error bench, the channel model with its bench and sweeps, and the reader of the flow's reports, in Python |
 | `signoff/` | the two sign-off configurations (the channel, of kind models, and the drawn amp_core, of kind analog), the locked limits and the pending list |
 | `tests/` | Python tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `doc/` | the design review table, the design failures met, the runs outside CI, the results table and the plot generators |
@@ -92,10 +97,11 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - The trim procedure takes one reading at 27 °C and 1.2 V at code 16 and the reference temperature, and picks the code whose feedback capacitance scales the gain by reference/reading (`aster_pixel/trim.py`).
 - The trimmed-error bench runs the trim rotation and the reading rotation as two ngspice runs of one netlist and seed, because the cosimulated sequencer cannot be restarted within one ngspice session. It fails unless both runs print the same drawn threshold shift for every MOS device.
 - The noise figure is an estimate from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The same bench integrates the output spectrum from 100 Hz to 300 MHz for the resolution of one reading (ten samples averaged).
+- The model (`aster_pixel/model.py`) computes the reading from the channel's equations, with every parameter from a block run at the corner and temperature in question: the sensor step with Rx and with the currents that the unit sources give at the sensor's two voltages, the capacitance matrix of the amplifier inputs at each code, the OTA's open-loop gain, and a rotation of the amplifier alone with and without a sensor step for its droop and offset. The model bench runs those blocks and the transistor channel itself, evaluates the model at the code that the transistor trim picked, and prints the model's own pick apart, because one code step is three to four times the 0.2 °C agreement limit.
 - amp_core is drawn and simulated extracted, capacitance only, in every bench that holds it. The MIM array holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. In the array each trim unit couples about 12 % more to its input than the schematic's unit, alike for every bit, so Cf0 and Cin were sized from the extraction.
 - The transient benches solve with KLU, because the extracted core's coupling capacitors stalled Sparse 1.3. The noise bench keeps Sparse, since KLU breaks `.noise`.
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
-- Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails with hold closed, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
+- Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails, as it does in all four loop runs at ss_cold and ff_hot and in none at tt, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
 
 The datasheet, with the pins, timing, characteristics over the corners and the main curves, is [`doc/datasheet.md`](doc/datasheet.md).
 

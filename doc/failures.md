@@ -73,3 +73,25 @@ Each failure met while building the channel, with its cause and its fix.
 - **A failed first operating point was masked.** Trim levels taken from the measured supply became 0, so every code ran as code 0 while 32 codes were counted. The levels now come from the vdd parameter.
 - **Control-language functions.** `max()` and `sum()` fail in ngspice control blocks. The trim bench uses `vecmax`, `vecmin` and loops.
 - **Results lost with destroyed plots.** Vectors made inside a loop of analyses vanished with their plots. The trim bench creates its result vectors before the first analysis and assigns them by index.
+
+## Model
+
+- **Droop 0.15 °C too large from a DC pseudo-resistor.** The model first took R from operating points with the inputs forced, as the pseudo-resistor bench does, and read 8 GΩ at tt and 27 °C, so R·Cf gave a droop of 5e-4 and the model read 0.14 °C below the transistors. The pseudo-resistor wells float, and their operating point is set by the solver's conductances rather than by leakage (the pseudo-resistor bench reads 4.5 GΩ at tt by the same method, against 147 GΩ at ff_hot). The droop now comes from a transient rotation of the amplifier alone, which the channel's own rotation matches to 0.001 °C at tt.
+- **Open-loop gain of 48 dB with forced outputs.** With both inputs and both outputs forced, the first stage's high-impedance output rails, and the ratio of output currents gave a gain with the wrong sign and 60 dB too low. The model uses the open-loop fixture of the OTA gain bench, with its 100 MΩ DC loop, instead.
+- **206 s for one open-loop gain.** The fixture's 10 ms pseudo-transient in 1 µs steps ran after Newton, gmin and source stepping had failed, twice, since both `op` and `ac` searched for the operating point. The model's run goes straight to a pseudo-transient of 20 ms in 20 µs steps and runs one `ac`. It takes 13.5 s and reads within 0.1 dB of the bench.
+- **The channel's offset bench took 129 s.** The model's charge-injection term now comes from the amplifier's own rotation with no sensor step, about 20 s, with bench sources for clock, hold and chop in the sequencer's frame.
+- **Indexing a one-element vector.** `vector(1)` is a scalar in the control language and cannot be indexed, and vectors made after an analysis vanish with its plot. The block decks keep their results in two-element vectors made before the first analysis.
+
+## Logic flow
+
+- **Worst slack printed as 0.0000.** `sta::worst_slack_cmd` returns seconds. The slacks are read from the `report_checks -digits 4` paths instead.
+- **269 glitch failures on the routed netlist.** The netlist updates each steer bit in its own delta cycle, so a counter on the whole vector fired several times in one time step. The sequencer bench now counts events for each bit.
+- **Array initialiser rejected.** Icarus does not take `'{default: 0}`, so the counts are cleared with `foreach`.
+- **Zero violations could not be told from a missing report.** A clean flow leaves empty DRC and antenna reports. The violations are read from the route log's `DRT-0199` and `ANT-0002` counts, and a missing count fails.
+
+## Datasheet
+
+- **The channel plot stopped for want of the cosimulated sequencer.** `signoff sim` of the channel needs `build/rtl/sequencer_cosim.vvp`, which only `make all` builds, so `make datasheet` depends on `all`.
+- **`wrdata` of a result vector wrote one row.** Vectors made by `let` before any analysis live in the constant plot, whose scale is one point long. The trim bench writes every gain element on one `wrdata` line.
+- **xschem loaded another kit.** The environment's PDK named another kit, and the kit's xschemrc sources files under `$PDK_ROOT/$PDK`, so the symbol test runs xschem with PDK set to ihp-sg13g2.
+- **xschem wrote an empty subcircuit for the symbol.** A symbol of type subcircuit with no schematic netlists as an empty `.subckt` that would shadow the macro. The symbol's `spice_sym_def` includes `cells/aster_pixel.spice`, whose port order xschem then follows.
