@@ -30,8 +30,17 @@ Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p
 
-* SIMULATED TEMPERATURE
-Btemp celsius 0 V=temper
+* OPERATING POINT
+* As in the trim bench, Newton needs KLU and a guess at the reset level at ss transistors and -20 C.
+.option klu
+.nodeset v(ibias)=0.34 v(cmc)=0.34
+.nodeset v(xamp.xcmfb_integ)=0.42 v(xamp.xcmfb_refn)=0.42
+.nodeset v(xamp.xcmfb_ref)={vdd-0.48} v(xamp.xcmfb_sense)={vdd-0.48}
+.nodeset v(xamp.xota_tail)=0.26 v(xamp.xota_rtail)=0.26 v(xamp.xota_vbnc)=0.5
+.nodeset v(xamp.xota_loadn)=0.2 v(xamp.xota_loadp)=0.2 v(xamp.xota_sinkn)=0.23 v(xamp.xota_sinkp)=0.23
+.nodeset v(xamp.xota_foldn)={vdd-0.22} v(xamp.xota_foldp)={vdd-0.22}
+.nodeset v(xamp.xota_firstn)={vdd-0.5} v(xamp.xota_firstp)={vdd-0.5}
+.nodeset v(xamp.xota_vbp)={vdd-0.55} v(xamp.xota_vbpc)={vdd-0.66}
 
 .control
 let frequency = 50e3
@@ -48,8 +57,6 @@ while code <= last_code
   alter vtrim2 dc = $&bit2
   alter vtrim3 dc = $&bit3
   alter vtrim4 dc = $&bit4
-  op
-  destroy
 
   * CAPACITANCE MATRIX
   * One node is driven at a time. A current into a forced input is -j omega times its charge.
@@ -66,9 +73,5 @@ while code <= last_code
   let code = code + 1
 end
 
-* SIMULATED TEMPERATURE
-op
-let simulated = v(celsius)
-echo "temp_c = $&simulated"
 .endc
 .end

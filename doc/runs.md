@@ -101,6 +101,65 @@ Earlier runs of the same configuration, kept for their failures:
   pseudo-transient that left the inputs 8.3 mV off and took over 20 minutes. Both benches now solve
   with KLU, and the stability fallback runs 4 ms.
 
+## Model against the transistors
+
+Each line is one `signoff sim signoff/aster_pixel.toml model --corner C` run (with `--at` for the
+temperature and supply), made on 2026-12-21. The bench runs the transistor channel (a rotation at
+27 °C and 1.2 V, the trim, and a rotation at the row), the model's block runs at the trim conditions
+and at the row, and evaluates the model at the code that the transistors picked. The amplifier is
+extracted in both, and the unit sources and the sensor are schematics. In every run the model picked
+the transistors' code itself.
+
+| Corner, temperature, supply | Commit | Code | Transistors (°C) | Model (°C) | delta_c (°C) |
+|---|---|---|---|---|---|
+| tt, −20 °C, 1.2 V | 8e54247 | 16 | −0.0089 | −0.0095 | −0.0006 |
+| tt, 27 °C, 1.2 V | 8e54247 | 16 | −0.0632 | −0.0643 | −0.0011 |
+| tt, 80 °C, 1.2 V | 8e54247 | 16 | −0.0826 | −0.0795 | +0.0030 |
+| ss_cold, 80 °C, 1.08 V | 2c274ee | 19 | +0.1525 | +0.1532 | +0.0006 |
+| ff_hot, 80 °C, 1.32 V | 2c274ee | 12 | −0.0251 | −0.0153 | +0.0098 |
+| ff_hot, −20 °C, 1.08 V | 2c274ee | 12 | +0.4871 | +0.4849 | −0.0022 |
+
+At 8e54247 the OTA's open-loop gain came from a pseudo-transient operating point, and the blocks ran
+after the channel. The tt run at 80 °C repeated with the code of 2c274ee gave the same delta_c to the
+printed digit.
+
+## Error after trim by cause
+
+The model bench splits its trimmed error by cause, each factor's change from the trim conditions
+(27 °C, 1.2 V, same process and passives) to the row, to first order. Quantization is what the trim
+leaves at 27 °C, scaled to the row's temperature. Droop is what the amplifier's own rotation loses
+beyond its capacitive and loop gain (pseudo-resistor droop, input leakage and settling), and offset is
+the change of the reading that a rotation with no step gives (charge injection and input leakage).
+Figures in °C, from the runs at 2c274ee above. The schematic's worst points were +0.60 °C (ss_cold,
+80 °C) and −0.52 °C (ff_hot, 80 °C). With the extracted core the worst point is ff_hot at −20 °C and
+1.08 V, added as a third column.
+
+| Cause | ss_cold, 80 °C, 1.08 V | ff_hot, 80 °C, 1.32 V | ff_hot, −20 °C, 1.08 V |
+|---|---|---|---|
+| Trim quantization | −0.087 | +0.329 | +0.236 |
+| Rx curvature (npn ideality with Rx) | +0.269 | −0.276 | +0.238 |
+| 1:4 ratio drift of the unit sources | −0.001 | −0.003 | −0.001 |
+| Capacitance drift | −0.025 | +0.000 | +0.001 |
+| Loop gain | −0.014 | −0.014 | +0.001 |
+| Droop, leakage and settling | +0.021 | −0.043 | +0.011 |
+| Charge injection and leakage offset | −0.010 | −0.008 | −0.001 |
+| Second order | −0.000 | −0.000 | +0.000 |
+| Model | +0.153 | −0.015 | +0.485 |
+| Transistors | +0.153 | −0.025 | +0.487 |
+
+Two causes make the corners. The rppd corners move Rx by about ±10 %, so the curvature that Rx
+leaves grows to about ±0.27 °C at the ends of the range, with opposite signs at ss_cold and ff_hot.
+And at ff_hot the 27 °C reading at the picked code 12 sits 0.28 °C high, near the half step, so the
+quantization adds 0.24 °C at −20 °C where the curvature adds as much again. The reference current
+that tracks rppd, which the architecture keeps as an option, would cancel most of the first.
+
+The pseudo-resistor bench reads 147 GΩ at ff_hot, but 4.5 GΩ at tt and 27 °C by the same method
+(`signoff sim signoff/aster_pixel.toml r5_pseudo_resistor --corner tt` on 2026-12-21, with the bench as it has been since 690c883). Both rest on the
+operating point of the floating wells, which the solver's conductances set, and the tt figure would
+give a droop of 0.15 °C that neither the channel nor the amplifier's own rotation shows (the droop
+term above is −20 to −210 ppm with settling included). The model therefore takes its droop from the
+transient rotation, and the row stays at ff_hot, where the architecture's budget puts it.
+
 ## Simulation time
 
 One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml channel --corner tt
