@@ -53,13 +53,15 @@ def main(label, sweeps, values):
     points = transistor_points(values)
     figure, axes = plt.subplots(1, len(CORNERS), figsize=(7, 3), sharey=True)
     colours = dict(zip(SUPPLIES, ("tab:blue", "tab:green", "tab:red")))
+    markers = dict(zip(SUPPLIES, ("o", "^", "s")))
     for axis, corner in zip(axes, CORNERS):
         for vdd in SUPPLIES:
             temps, errors = model_line(sweeps, corner, vdd)
             axis.plot(temps, errors, color=colours[vdd], linewidth=1, label=f"model {vdd:g} V")
             if (corner, vdd) in points:
                 temps, errors = zip(*sorted(points[(corner, vdd)]))
-                axis.plot(temps, errors, "o", color=colours[vdd], markersize=4, label=f"transistors {vdd:g} V")
+                axis.plot(temps, errors, markers[vdd], color=colours[vdd], markerfacecolor="none", markersize=5,
+                          label=f"transistors {vdd:g} V")
         for limit in (-LIMIT_C, LIMIT_C):
             axis.axhline(limit, color="grey", linewidth=0.6, linestyle=":")
         axis.set_title(corner, fontsize=8)
@@ -69,8 +71,8 @@ def main(label, sweeps, values):
     axes[0].set_ylim(-1.2, 1.2)
     handles, names = axes[1].get_legend_handles_labels()
     figure.legend(handles, names, loc="lower center", ncol=3, fontsize=6, frameon=False)
-    figure.suptitle(f"Trimmed at 27 °C and 1.2 V ({label})", fontsize=8)
-    figure.tight_layout(rect=(0, 0.12, 1, 0.95))
+    figure.suptitle(f"Error after a trim at 27 °C and 1.2 V\n{label}", fontsize=7)
+    figure.tight_layout(rect=(0, 0.12, 1, 0.93))
     figure.savefig(OUTPUT, dpi=110)
 
 

@@ -160,6 +160,31 @@ give a droop of 0.15 °C that neither the channel nor the amplifier's own rotati
 term above is −20 to −210 ppm with settling included). The model therefore takes its droop from the
 transient rotation, and the row stays at ff_hot, where the architecture's budget puts it.
 
+## Model sweeps
+
+`make sweeps` runs `signoff run sweeps/sweeps.toml`: at each corner the model is trimmed by its own
+pick at 27 °C and 1.2 V and read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V, with the
+sensor and unit sources simulated at every degree and the amplifier's terms at −20, 27 and 80 °C
+(a parabola between). It also reads the model at every code at 27 °C, and ten mismatch samples at
+ss_cold and 1.08 V, each trimmed on its own. The curves go to build/sweeps/ and feed
+`doc/accuracy.png`. tt and ff_hot come from `make sweeps SWEEP_CORES=7` at 2c274ee, and ss_cold from
+`signoff sim sweeps/sweeps.toml sweep --corner ss_cold` and `... spread --corner ss_cold` at 328909a,
+all on 2026-12-21. At 2c274ee the amplifier block found no operating point at ss_cold and −20 °C in
+one mismatch sample, which 328909a mends with KLU and nodesets. Figures in °C, from the model:
+
+| Corner | Code | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|---|
+| tt | 16 | −0.088 to −0.013 | −0.083 to −0.010 | −0.083 to −0.009 |
+| ss_cold | 19 | −0.186 to +0.153 | −0.180 to +0.162 | −0.181 to +0.166 |
+| ff_hot | 12 | +0.002 to +0.485 | +0.002 to +0.486 | −0.015 to +0.480 |
+
+Every sweep met its row (±1 °C), and every mismatch sample that finished met its own (±1.5 °C). A code step at 27 °C is 0.61 to 0.71 °C in the model at every
+corner. The mismatch samples read −0.34 to +0.19 °C at −20 °C and −0.02 to +0.66 °C at 80 °C, with
+codes 18 to 21. One sample at −20 °C is missing: its open-loop gain run fell back from Newton to the
+20 ms pseudo-transient and had not finished after 9 minutes, when the run was stopped. Each block run
+of the model draws its own mismatch, so these samples are the model's alone and not the transistor
+channel's.
+
 ## Simulation time
 
 One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml channel --corner tt
