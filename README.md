@@ -22,7 +22,7 @@ One npn13G2, collector tied to base, is biased alternately by one and by four eq
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 645994d on 2026-12-21 (25 minutes on 8 cores, verdicts SIGNOFF OPEN for the channel and SIGNOFF PASS for the drawn amp_core). Every bench that holds amp_core simulates its extracted netlist (capacitance only); the unit sources and the sensor are still schematics. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
+The figures below come from the clean-clone run of `.ci/run` at commit be9fd91 on 2026-12-21 (22 minutes on 8 cores, verdict SIGNOFF PASS for the channel and for the drawn amp_core, with nothing on the pending list). Every bench that holds amp_core simulates its extracted netlist (capacitance only); the unit sources and the sensor are still schematics. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -41,10 +41,11 @@ The figures below come from the clean-clone run of `.ci/run` at commit 645994d o
 | Error after trim, stretch (°C) | ±0.5 | met | met | met, +0.49 at −20 °C and 1.08 V |
 | amp_core area, bounding box (µm²) | | 80,518 (374 × 215 µm) | | |
 | Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 240 | | |
-| Model against transistors after trim (°C) | ±0.2 | not built | | |
-| Sequencer flow slack and violations | ≥ 0 ns, 0 | not built | | |
+| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.001 to +0.003 | | |
+| Sequencer setup and hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | setup 5998.0 and 5998.9, hold 0.40 and 0.11 | | |
+| Sequencer routing and antenna violations, gate-level bench failures | 0 and 0 | 0 and 0 | | |
 
-The untrimmed reading of one rotation at tt, from the same run:
+The untrimmed reading of one rotation at tt, from the clean-clone run at 645994d, whose circuits and layout are those of be9fd91:
 
 ![Channel at tt](doc/channel_tt.png)
 
@@ -103,6 +104,8 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
 - Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails, as it does in all four loop runs at ss_cold and ff_hot and in none at tt, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
 
-The datasheet, with the pins, timing, characteristics over the corners and the main curves, is [`doc/datasheet.md`](doc/datasheet.md).
+The datasheet, with the pins, timing, characteristics over the corners and the main curves, is [`doc/datasheet.md`](doc/datasheet.md). The model's error after trim from −20 to 80 °C against the transistor channel's, from `make sweeps` and CI:
+
+![Error after trim](doc/accuracy.png)
 
 The design review and its coverage are in `doc/design_review.rst`, the design failures met in `doc/failures.md`.

@@ -79,9 +79,8 @@ Typ is the tt corner. Min and max are the extremes over the three corners below,
 
 The run column names where each figure was made:
 
-- CI is the clean-clone run of `.ci/run` at commit 645994d on 2026-12-21, whose whole table is in `doc/results.md`.
-- Model is the model bench (`signoff sim signoff/aster_pixel.toml model`) at the commit named, and Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids.
-- Flow is `signoff sim signoff/aster_pixel.toml flow` at 936a6e1, the stock OpenROAD flow of the sequencer.
+- CI is the clean-clone run of `.ci/run` at commit be9fd91 on 2026-12-21, whose whole table is in `doc/results.md`. Every figure that the earlier run at 645994d also made came out the same to the printed digit.
+- Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids.
 - DS is a `signoff sim` run made for this datasheet at commit 690c883 (one bench, one corner, `-j 1` or `-j 2`). The circuits, benches and layout of 690c883 are those of 645994d, and the tt runs of the trim, stability, channel and noise benches gave the CI figures to every printed digit.
 
 The netlist column says what was simulated. Extracted means the bench holds only amp_core, simulated from its layout extraction (capacitance only). Mixed means the extracted amp_core with the unit sources and the sensor from their schematics, which signoff labels as schematic.
@@ -90,7 +89,7 @@ The netlist column says what was simulated. Extracted means the bench holds only
 |---|---|---|---|---|---|---|---|
 | Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | CI | mixed |
 | Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.19 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | Sweeps | model |
-| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.001 | | +0.003 | °C | Model at 8e54247 | model and mixed |
+| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.001 | | +0.003 | °C | CI | model and mixed |
 | Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples (9 at −20 °C), each with its own trim | −0.34 (−20 °C) | | +0.66 (80 °C) | °C | Sweeps | model |
 | Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | mixed |
 | Error before trim | code 16, each corner at its own supply and temperature | −0.90 (ff_hot) | −0.02 | +0.57 (ss_cold) | % | CI | mixed |
@@ -110,10 +109,10 @@ The netlist column says what was simulated. Extracted means the bench holds only
 | Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.7 (ff_hot) | 9.6 | 10.7 (ss_cold) | µs | CI | mixed |
 | Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | +0.005 (tt) | +0.005 | +0.29 (ff_hot) | µV | CI | mixed |
 | amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI, and `make layout` at 690c883 | layout |
-| Sequencer setup slack | 50 kHz clock, 5 % derate, slow and fast cell corners | 5997.95 (slow) | | 5998.86 (fast) | ns | Flow | routed |
-| Sequencer hold slack | as above | 0.106 (fast) | | 0.402 (slow) | ns | Flow | routed |
-| Sequencer routing and antenna violations | after detailed routing | | 0 | | count | Flow | routed |
-| Sequencer cell area | 85 cells with 17 flip-flops, without fill | | 1,557 | | µm² | Flow | routed |
+| Sequencer setup slack | 50 kHz clock, 5 % derate, slow and fast cell corners | 5997.95 (slow) | | 5998.86 (fast) | ns | CI | routed |
+| Sequencer hold slack | as above | 0.106 (fast) | | 0.402 (slow) | ns | CI | routed |
+| Sequencer routing and antenna violations | after detailed routing | | 0 | | count | CI | routed |
+| Sequencer cell area | 85 cells with 17 flip-flops, without fill | | 1,557 | | µm² | `make flow` at 936a6e1 | routed |
 
 Notes on the table:
 

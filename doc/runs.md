@@ -203,3 +203,9 @@ and each time Newton, gmin stepping and source stepping ran to failure before th
 The whole `.ci/run` in a clean clone with an empty HOME, at commit 645994d on 2026-12-21, took
 25 minutes 19 s on 8 cores: 20 minutes for the channel's rows, 65 s for its planted fault, and
 about 4 minutes for the drawn core's DRC, LVS, extraction, loop margins and layout fault.
+
+At commit be9fd91, with the model bench, the sequencer's flow and two more planted faults, the same
+run took 22 minutes 21 s: 17 minutes 45 s for the channel's rows, 67 s for its three planted faults,
+and about 3.5 minutes for the drawn core. Each of the model bench's three points took 155 to 172 s,
+with its block runs beside the transistor channel, and the flow took 83 s. The open-loop gain bench at
+tt took 272 s this time against 346 s before, which accounts for most of the difference.
