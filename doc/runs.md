@@ -208,4 +208,4 @@ At commit be9fd91, with the model bench, the sequencer's flow and two more plant
 run took 22 minutes 21 s: 17 minutes 45 s for the channel's rows, 67 s for its three planted faults,
 and about 3.5 minutes for the drawn core. Each of the model bench's three points took 155 to 172 s,
 with its block runs beside the transistor channel, and the flow took 83 s. The open-loop gain bench at
-tt took 272 s this time against 346 s before, which accounts for most of the difference.
+tt took 272 s this time against 346 s before.
