@@ -2,7 +2,7 @@
 27 C and 1.2 V and read at the row's temperature, and the model at the transistor trim's code.
 
 Benches share no results, so every block is simulated here through the header and the netlist that
-signoff gives, each in its own ngspice run in the run folder.
+signoff gives, each in its own ngspice run in the run folder's blocks/ folder.
 """
 
 import re
