@@ -6,7 +6,6 @@ signoff gives, each in its own ngspice run in the run folder's blocks/ folder.
 """
 
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -25,9 +24,7 @@ DECKS = {
 }
 NOMINAL_UNIT = 1e-6
 STEPS = range(5)
-HALVES = (0, 1)  # one-unit, four-unit
 CELLS_INCLUDE = re.compile(r"(?im)^\.include\s+\S*\.\./cells/\S+\s*$")
-FIGURE = re.compile(r"(?m)^(\w+)\s*=\s*(\S+)")
 
 
 class Blocks:
@@ -56,13 +53,8 @@ class Blocks:
         return "\n".join(lines)
 
     def run(self, name, label, params, temp_c):
-        deck = self.folder / f"{label}.sp"
-        deck.write_text(self.deck(name, params, temp_c))
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, capture_output=True, text=True)
-        log = done.stdout + done.stderr
-        (self.folder / f"{label}.log").write_text(log)
-        if done.returncode or trimmed.ERRORS.search(log):
-            raise SystemExit(f"ngspice failed in the {label} run; see {self.folder / label}.log")
+        (self.folder / f"{label}.sp").write_text(self.deck(name, params, temp_c))
+        log = trimmed.ngspice(self.folder, label)
         temps = {float(value) for value in re.findall(r"Doing analysis at TEMP = (\S+)", log)}
         if not temps or any(abs(temp - temp_c) > 0.01 for temp in temps):
             raise SystemExit(f"the {label} run was simulated at {sorted(temps)} C, not {temp_c} C")

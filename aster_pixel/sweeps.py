@@ -30,7 +30,7 @@ def amplifier_factor(parameters, code):
 
 def sensor_kelvin(sensor):
     """n_eff . T . ln r / ln 4: the sensor step in kelvin at the nominal channel gain."""
-    return sensor["step_units_v"] / (reading.BOLTZMANN / reading.CHARGE * np.log(reading.RATIO))
+    return sensor["step_units_v"] / reading.volts_per_kelvin(gain=1)
 
 
 def blocks_from_environment():

@@ -96,6 +96,16 @@ def rotation_analysis(root):
     return lines
 
 
+def ngspice(folder, name):
+    """Runs NAME.sp in batch in the folder, keeps its log as NAME.log, and fails on any error."""
+    done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    if done.returncode or ERRORS.search(log):
+        raise SystemExit(f"ngspice failed in the {name} run; see {folder / name}.log")
+    return log
+
+
 def simulate(folder, name, circuit, params, temp_c, probes, analysis):
     deck = folder / f"{name}.sp"
     control = [".control"]
@@ -106,11 +116,7 @@ def simulate(folder, name, circuit, params, temp_c, probes, analysis):
                 "set wr_singlescale", "set wr_vecnames",
                 f"wrdata {name}.txt v(clk) v(hold) v(outp) v(outn)", ".endc"]
     deck.write_text("\n".join([f"{name} rotation of the trimmed-error bench", circuit, params, *control, ".end", ""]))
-    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
-    if done.returncode or ERRORS.search(log):
-        raise SystemExit(f"ngspice failed in the {name} run; see {folder / name}.log")
+    log = ngspice(folder, name)
     temps = re.findall(r"Doing analysis at TEMP = (\S+)", log)
     drawn = re.findall(r"(?m)^@n\.\S+ = (\S+)", log)
     if len(temps) != 1 or len(drawn) != len(probes):
