@@ -1,4 +1,5 @@
-set ::amp_core_joined 1
+if {![info exists ::top_cell]} {set ::top_cell amp_core}
+source layout/draw.tcl
 source layout/amp_caps.tcl
 source layout/ota.tcl
 source layout/amp_output.tcl
@@ -25,73 +26,6 @@ array set ::core_lane_width {vcm 0.6 vdd 1.6 vss 1.6}
 set ::core_ports {vdd vss sensor sref vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
     aop aon fbp fbn cmo cmc}
 
-# GEOMETRY
-proc core_snap {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc core_rect {layer x1 y1 x2 y2} {
-    box values [core_snap [expr {min($x1, $x2)}]]um [core_snap [expr {min($y1, $y2)}]]um \
-        [core_snap [expr {max($x1, $x2)}]]um [core_snap [expr {max($y1, $y2)}]]um
-    paint $layer
-}
-
-proc core_via3 {x y} {
-    core_rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    core_rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    core_rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-}
-
-# Vias along a wide stub, one per micron
-proc core_via3_row {x1 x2 y} {
-    set count [expr {max(1, int(($x2 - $x1 - 0.6) / 1.0) + 1)}]
-    set step [expr {$count > 1 ? ($x2 - $x1 - 0.6) / ($count - 1) : 0}]
-    for {set i 0} {$i < $count} {incr i} {
-        core_via3 [expr {$count > 1 ? $x1 + 0.3 + $i * $step : ($x1 + $x2) / 2.0}] $y
-    }
-}
-
-proc core_label {net layer x1 y1 x2 y2 {port 1}} {
-    core_rect $layer $x1 $y1 $x2 $y2
-    box values [core_snap $x1]um [core_snap $y1]um [core_snap $x2]um [core_snap $y2]um
-    label $net c $layer
-    if {$port} {port make}
-}
-
-# Pin rectangle of a sub-cell, in the sub-cell's own coordinates
-proc core_pin {cell net} {
-    load $cell -silent
-    goto $net
-    return [box values]
-}
-
-proc core_place {cell x y} {
-    load amp_core -silent
-    box values 0 0 0 0
-    getcell $cell child 0 0 parent ${x}um ${y}um
-}
-
-# A Metal3 stub of the pin's width from the pin edge at y_from down or up to y_to, with vias at y_via
-proc core_stub {pin dx y_from y_to {y_via ""}} {
-    lassign $pin x1 y1 x2 y2
-    set x1 [expr {$x1 + $dx}]
-    set x2 [expr {$x2 + $dx}]
-    core_rect m3 $x1 $y_from $x2 $y_to
-    if {$y_via ne ""} {core_via3_row $x1 $x2 $y_via}
-    return [list $x1 $x2]
-}
-
-# Horizontal Metal3 stub from a side pin to x_to, with a via there
-proc core_side_stub {pin dx dy x_to} {
-    lassign $pin x1 y1 x2 y2
-    set y1 [expr {$y1 + $dy}]
-    set y2 [expr {$y2 + $dy}]
-    set xp [expr {$x_to > $x1 + $dx ? $x2 + $dx - 0.3 : $x1 + $dx + 0.3}]
-    core_rect m3 $xp $y1 [expr {$x_to + ($x_to > $xp ? 0.3 : -0.3)}] $y2
-    core_via3 $x_to [expr {($y1 + $y2) / 2.0}]
-    return [expr {($y1 + $y2) / 2.0}]
-}
-
 proc draw_amp_core {} {
     global core_west_pitch core_middle_height core_bottom_depth core_east_lane
     global core_track_y core_track_width core_lane_y core_lane_width core_ports
@@ -102,13 +36,13 @@ proc draw_amp_core {} {
     draw_amp_output
 
     foreach net {vdd vss sensor sref inp inn fbp fbn vcm trim0 trim1 trim2 trim3 trim4} {
-        set caps($net) [core_pin amp_caps $net]
+        set caps($net) [draw::pin amp_caps $net]
     }
     foreach net {inp inn fbp fbn outp outn cmc ibias hold vdd vss} {
-        set ota($net) [core_pin ota $net]
+        set ota($net) [draw::pin ota $net]
     }
     foreach net {aop aon ibias vss vdd cmo vcm chop outp outn} {
-        set out($net) [core_pin amp_output $net]
+        set out($net) [draw::pin amp_output $net]
     }
     load amp_caps -silent
     select top cell
@@ -123,9 +57,9 @@ proc draw_amp_core {} {
     set east_x [expr {$west_x + 4 * $core_west_pitch + 1.2}]
     set middle_y 80.0
     set ota_y [expr {$middle_y + $core_middle_height}]
-    core_place amp_caps 0 0
-    core_place amp_output $east_x 0
-    core_place ota $east_x $ota_y
+    draw::place amp_core amp_caps 0 0
+    draw::place amp_core amp_output $east_x 0
+    draw::place amp_core ota $east_x $ota_y
     load amp_core -silent
     set right [expr {$east_x + 120.0}]
     set edge [expr {$right + $core_east_lane}]
@@ -136,11 +70,11 @@ proc draw_amp_core {} {
     set k 0
     foreach net {fbn fbp inn inp} {
         set x [expr {$west_x + $k * $core_west_pitch}]
-        set y_caps [core_side_stub $caps($net) 0 0 $x]
-        set y_ota [core_side_stub $ota($net) $east_x $ota_y $x]
-        core_rect m4 [expr {$x - 0.3}] [expr {min($y_caps, $y_ota) - 0.3}] [expr {$x + 0.3}] [expr {max($y_caps, $y_ota) + 0.3}]
+        set y_caps [draw::side_stub $caps($net) 0 0 $x]
+        set y_ota [draw::side_stub $ota($net) $east_x $ota_y $x]
+        draw::rect m4 [expr {$x - 0.3}] [expr {min($y_caps, $y_ota) - 0.3}] [expr {$x + 0.3}] [expr {max($y_caps, $y_ota) + 0.3}]
         set mid [expr {($y_caps + $y_ota) / 2.0}]
-        core_label $net m4 [expr {$x - 0.3}] [expr {$mid - 0.3}] [expr {$x + 0.3}] [expr {$mid + 0.3}] [expr {$net in {fbp fbn}}]
+        draw::labelled $net m4 [expr {$x - 0.3}] [expr {$mid - 0.3}] [expr {$x + 0.3}] [expr {$mid + 0.3}] [expr {$net in {fbp fbn}}]
         incr k
     }
 
@@ -148,12 +82,12 @@ proc draw_amp_core {} {
     # Output cell pins rise and OTA pins drop to one track a net. The OTA's outputs are aop and aon.
     foreach {net pin} {aop outp aon outn ibias ibias vss vss vdd vdd cmc cmc hold hold} {
         set y $core_track_y($net)
-        lassign [core_stub $ota($pin) $east_x $ota_y $y $y] x1 x2
+        lassign [draw::stub $ota($pin) $east_x $ota_y $y $y] x1 x2
         set reach($net) [list [expr {($x1 + $x2) / 2.0}]]
     }
     foreach net {aop aon ibias vss vdd cmo} {
         set y $core_track_y($net)
-        lassign [core_stub $out($net) $east_x $middle_y $y $y] x1 x2
+        lassign [draw::stub $out($net) $east_x $middle_y $y $y] x1 x2
         lappend reach($net) [expr {($x1 + $x2) / 2.0}]
     }
     set supply_x(vdd) [expr {$right + 2.0}]
@@ -165,13 +99,13 @@ proc draw_amp_core {} {
         set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
         if {$net in {vdd vss}} {set high [expr {$supply_x($net) + 0.8}]}
         if {$net in {ibias cmc cmo hold}} {set high $edge}
-        core_rect m4 $low [expr {$y - $half}] $high [expr {$y + $half}]
+        draw::rect m4 $low [expr {$y - $half}] $high [expr {$y + $half}]
         if {$net in {aop aon}} {
             set mid [expr {($low + $high) / 2.0}]
-            core_label $net m4 [expr {$mid - 0.3}] [expr {$y - $half}] [expr {$mid + 0.3}] [expr {$y + $half}]
+            draw::labelled $net m4 [expr {$mid - 0.3}] [expr {$y - $half}] [expr {$mid + 0.3}] [expr {$y + $half}]
         }
         if {$net in {ibias cmc cmo hold}} {
-            core_label $net m4 [expr {$edge - 0.6}] [expr {$y - $half}] $edge [expr {$y + $half}]
+            draw::labelled $net m4 [expr {$edge - 0.6}] [expr {$y - $half}] $edge [expr {$y + $half}]
         }
     }
 
@@ -179,9 +113,9 @@ proc draw_amp_core {} {
     # Metal3 verticals east of the output cell join the channel's supply tracks to the bottom rails.
     foreach net {vdd vss} {
         set x $supply_x($net)
-        core_rect m3 [expr {$x - 0.8}] [expr {$core_lane_y($net) - 0.8}] [expr {$x + 0.8}] [expr {$core_track_y($net) + 0.6}]
-        core_via3_row [expr {$x - 0.8}] [expr {$x + 0.8}] $core_track_y($net)
-        core_via3_row [expr {$x - 0.8}] [expr {$x + 0.8}] $core_lane_y($net)
+        draw::rect m3 [expr {$x - 0.8}] [expr {$core_lane_y($net) - 0.8}] [expr {$x + 0.8}] [expr {$core_track_y($net) + 0.6}]
+        draw::via3_row [expr {$x - 0.8}] [expr {$x + 0.8}] $core_track_y($net)
+        draw::via3_row [expr {$x - 0.8}] [expr {$x + 0.8}] $core_lane_y($net)
     }
 
     # BOTTOM LANE
@@ -194,26 +128,26 @@ proc draw_amp_core {} {
             lassign $pin x1 y1 x2 y2
             if {$y1 > 0.5} {continue}
             if {$net in {vdd vss vcm}} {
-                lappend lane($net) {*}[core_stub $pin $dx $y2 $core_lane_y($net) $core_lane_y($net)]
+                lappend lane($net) {*}[draw::stub $pin $dx $y2 $core_lane_y($net) $core_lane_y($net)]
             } else {
-                lassign [core_stub $pin $dx $y2 $bottom] sx1 sx2
-                core_label $net m3 $sx1 $bottom $sx2 [expr {$bottom + 0.8}]
+                lassign [draw::stub $pin $dx $y2 $bottom] sx1 sx2
+                draw::labelled $net m3 $sx1 $bottom $sx2 [expr {$bottom + 0.8}]
             }
         }
     }
     foreach net {vcm vdd vss} {
         set half [expr {$core_lane_width($net) / 2.0}]
         set y $core_lane_y($net)
-        core_rect m4 [tcl::mathfunc::min {*}$lane($net)] [expr {$y - $half}] \
+        draw::rect m4 [tcl::mathfunc::min {*}$lane($net)] [expr {$y - $half}] \
             [tcl::mathfunc::max {*}$lane($net)] [expr {$y + $half}]
         set x [tcl::mathfunc::min {*}$lane($net)]
-        core_label $net m4 $x [expr {$y - $half}] [expr {$x + 0.6}] [expr {$y + $half}]
+        draw::labelled $net m4 $x [expr {$y - $half}] [expr {$x + 0.6}] [expr {$y + $half}]
     }
 
     # SENSOR SIDE
     foreach net {sensor sref} {
         lassign $caps($net) x1 y1 x2 y2
-        core_label $net m3 $x1 $y1 $x2 $y2
+        draw::labelled $net m3 $x1 $y1 $x2 $y2
     }
 
     # Port order follows the schematic
@@ -226,9 +160,5 @@ proc draw_amp_core {} {
     return [box values]
 }
 
-# BUILD
-file mkdir build/layout
-set size [draw_amp_core]
-puts "amp_core bounding box: $size"
-gds write build/layout/amp_core.gds
-quit -noprompt
+# STANDALONE BUILD
+build_alone amp_core

@@ -11,7 +11,7 @@ build/layout/amp_core.gds: $(LAYOUT_SOURCES)
 	PYTHON_EXE=$(KLAYOUT_PYTHON) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/amp_core.tcl < /dev/null > build/layout/amp_core.log 2>&1 \
 		|| { tail -20 build/layout/amp_core.log; exit 1; }
 	test -s $@
-	grep "amp_core bounding box" build/layout/amp_core.log
+	grep "amp_core size" build/layout/amp_core.log
 
 # Picture of the layout for the documents, made from the built GDS
 layout-plot: build/layout/amp_core.gds doc/plot_layout.py

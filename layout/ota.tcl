@@ -1,4 +1,4 @@
-source layout/pcells.tcl
+source layout/draw.tcl
 
 # SIZES
 set ::ota_size(cmiller) 41.0
@@ -20,103 +20,6 @@ set ::ota_south_x {outp 90.6 outn 93.4 cmc 18.4 ibias 40.5 hold 112.3 vdd 60.0 v
 set ::ota_pairs {{inp inn} {fbn fbp}} ;# shielded in turn, one pair per channel
 set ::ota_ports {vdd vss ibias hold inp inn outp outn fbp fbn cmc}
 
-# GEOMETRY HELPERS
-proc ota_snap {v} {
-    return [format %.3f [expr {round($v / 0.005) * 0.005}]]
-}
-
-proc ota_rect {layer x1 y1 x2 y2} {
-    box values [ota_snap $x1]um [ota_snap $y1]um [ota_snap $x2]um [ota_snap $y2]um
-    paint $layer
-}
-
-proc ota_gate_gap {w} {
-    expr {$w < 0.3 ? 0.22 : 0.19}
-}
-
-proc ota_island_width {w l ngates} {
-    expr {0.30 + $ngates * ($l + 2 * [ota_gate_gap $w])}
-}
-
-# Two-finger pieces sharing their outer source
-proc ota_pieces {source pieces} {
-    set sd [list $source]
-    set gates {}
-    foreach piece $pieces {
-        lassign $piece drain gate
-        lappend sd $drain $source
-        lappend gates $gate $gate
-    }
-    return [list $sd $gates]
-}
-
-# Terminal x positions of an island at x0: {net x kind}
-proc ota_island_terms {x0 w l sd gates} {
-    set gd [ota_gate_gap $w]
-    set terms {}
-    set xc [expr {$x0 + 0.15}]
-    for {set i 0} {$i < [llength $gates]} {incr i} {
-        lappend terms [list [lindex $sd $i] $xc sd]
-        set xg [expr {$xc + $gd + $l / 2.0}]
-        lappend terms [list [lindex $gates $i] $xg gate]
-        set xc [expr {$xc + $l + 2 * $gd}]
-    }
-    lappend terms [list [lindex $sd end] $xc sd]
-    return $terms
-}
-
-# Island with its diffusion bottom at yb
-proc ota_island_draw {type x0 yb w l sd gates} {
-    set gd [ota_gate_gap $w]
-    set diff [expr {$type eq "n" ? "ndiff" : "pdiff"}]
-    set cont [expr {$type eq "n" ? "ndc" : "pdc"}]
-    set width [ota_island_width $w $l [llength $gates]]
-    set gpc [expr {$l < 0.3 ? 0.32 : 0.22}]
-    ota_rect $diff $x0 $yb [expr {$x0 + $width}] [expr {$yb + $w}]
-    set ym [expr {$yb + $w / 2.0}]
-    foreach term [ota_island_terms $x0 $w $l $sd $gates] {
-        lassign $term net x kind
-        if {$kind eq "sd"} {
-            if {$w < 0.3} {
-                ota_rect $diff [expr {$x - 0.15}] [expr {$ym - 0.15}] [expr {$x + 0.15}] [expr {$ym + 0.15}]
-                ota_rect $cont [expr {$x - 0.08}] [expr {$ym - 0.08}] [expr {$x + 0.08}] [expr {$ym + 0.08}]
-            } else {
-                ota_rect $cont [expr {$x - 0.08}] [expr {$yb + 0.07}] [expr {$x + 0.08}] [expr {$yb + $w - 0.07}]
-            }
-        } else {
-            set yp [expr {$yb + $w + $gpc}]
-            set hp [expr {$l < 0.3 ? 0.15 : $l / 2.0}]
-            ota_rect poly [expr {$x - $l / 2.0}] [expr {$yb - 0.18}] [expr {$x + $l / 2.0}] $yp
-            ota_rect poly [expr {$x - $hp}] [expr {$yp - 0.15}] [expr {$x + $hp}] [expr {$yp + 0.15}]
-            ota_rect pc [expr {$x - 0.08}] [expr {$yp - 0.08}] [expr {$x + 0.08}] [expr {$yp + 0.08}]
-        }
-    }
-}
-
-# Top of the contact metal of an SD terminal, bottom of the gate contact metal
-proc ota_sd_top {yb w} {
-    if {$w < 0.3} {
-        return [expr {$yb + $w / 2.0 + 0.13}]
-    }
-    return [expr {$yb + $w - 0.02}]
-}
-
-proc ota_gate_bottom {yb w l} {
-    set gpc [expr {$l < 0.3 ? 0.32 : 0.22}]
-    return [expr {$yb + $w + $gpc - 0.13}]
-}
-
-# Via stack from x,y on metal1 up to the given metal (2 to 5)
-proc ota_stack {x y top} {
-    set pads {m1 m2 m3 m4 m5}
-    set vias {via1 via2 via3 via4}
-    for {set i 0} {$i < $top - 1} {incr i} {
-        ota_rect [lindex $pads $i] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        ota_rect [lindex $pads [expr {$i + 1}]] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        ota_rect [lindex $vias $i] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
 # FLOORPLAN
 # Device bands from the bottom: each has a tap strip, a source/drain channel, the devices and a
 # gate channel. Passive bands have one channel below their devices.
@@ -125,12 +28,12 @@ proc ota_bands {} {
 
     # B1: tail mirror and class-AB loads, w 2 l 2
     set tail {tail ibias}
-    set mirror [ota_pieces vss [list $tail $tail $tail $tail $tail {ibias ibias} {rtail ibias} $tail $tail $tail $tail $tail]]
+    set mirror [draw::pieces vss [list $tail $tail $tail $tail $tail {ibias ibias} {rtail ibias} $tail $tail $tail $tail $tail]]
     set mirror_sd [concat [lindex $mirror 0] vbpc]
     set mirror_gates [concat [lindex $mirror 1] ibias]
     set a {loadp pullp}
     set b {loadn pulln}
-    set loads [ota_pieces vss [list $a $b $b $a $a $b $b $a]]
+    set loads [draw::pieces vss [list $a $b $b $a $a $b $b $a]]
     lappend bands [dict create type n tap vss islands [list \
         [list 2 2 $mirror_sd $mirror_gates] \
         [list 2 2 {*}$loads]]]
@@ -138,7 +41,7 @@ proc ota_bands {} {
     # B2: sinks, n cascodes, input pair with dummies, load cascodes, replica pair, bias
     set a {foldn inp}
     set b {foldp inn}
-    set pair [ota_pieces tail [list $a $b $b $a $a $b $b $a $a $b $b $a $a $b $b $a]]
+    set pair [draw::pieces tail [list $a $b $b $a $a $b $b $a $a $b $b $a $a $b $b $a]]
     lappend bands [dict create type n tap vss islands [list \
         [list 2.5 4 {sinkn vss sinkp vss sinkn} {cmc cmc cmc cmc}] \
         [list 5 1 {sinkn firstn} {vbnc}] \
@@ -159,7 +62,7 @@ proc ota_bands {} {
     # next to the hold pin, so hold and holdb stay a few um long.
     set a {foldn vbp}
     set b {foldp vbp}
-    set fold [ota_pieces vdd [list $a $b $b $a $a $b $b $a]]
+    set fold [draw::pieces vdd [list $a $b $b $a $a $b $b $a]]
     lappend bands [dict create type p tap vdd islands [list \
         [list 2.5 4 {vdd vbpc} {vbpc}] \
         [list 5 0.5 {foldn firstn} {vbpc}] \
@@ -256,7 +159,7 @@ proc ota_plan {width} {
         set total [expr {-$gap}]
         foreach island [dict get $band islands] {
             lassign $island w l sd gates
-            set total [expr {$total + [ota_island_width $w $l [llength $gates]] + $gap}]
+            set total [expr {$total + [draw::island_width $w $l [llength $gates]] + $gap}]
         }
         set x [expr {($width - $total) / 2.0}]
         set placed {}
@@ -265,7 +168,7 @@ proc ota_plan {width} {
         set i 0
         foreach island [dict get $band islands] {
             lassign $island w l sd gates
-            set iw [ota_island_width $w $l [llength $gates]]
+            set iw [draw::island_width $w $l [llength $gates]]
             lappend placed [list $x $w $l $sd $gates]
             if {[llength $tapnets] > 1} {
                 lappend taps [list [lindex $tapnets $i] [expr {$x - 0.3}] [expr {$x + $iw + 0.3}]]
@@ -285,7 +188,7 @@ proc ota_plan {width} {
         }
         foreach island $placed {
             lassign $island x0 w l sd gates
-            foreach term [ota_island_terms $x0 $w $l $sd $gates] {
+            foreach term [draw::island_terms $x0 $w $l $sd $gates] {
                 lassign $term net x kind
                 if {$kind eq "gate"} {
                     lappend attach [list $net $x [expr {4 * $k + 3}] gate]
@@ -540,17 +443,17 @@ proc draw_ota {} {
         set type [dict get $band type]
         foreach island [dict get $band placed] {
             lassign $island x0 w l sd gates
-            ota_island_draw $type $x0 $yb $w $l $sd $gates
+            draw::island $type $x0 $yb $w $l $sd $gates
         }
         set tapdiff [expr {$type eq "n" ? "psd" : "nsd"}]
         set tapcont [expr {$type eq "n" ? "psc" : "nsc"}]
         foreach tap [dict get $band taps] {
             lassign $tap net x1 x2
-            ota_rect $tapdiff $x1 $ytap $x2 [expr {$ytap + 0.34}]
-            ota_rect $tapcont [expr {$x1 + 0.09}] [expr {$ytap + 0.09}] [expr {$x2 - 0.09}] [expr {$ytap + 0.25}]
-            ota_rect m1 [expr {$x1 + 0.04}] [expr {$ytap + 0.04}] [expr {$x2 - 0.04}] [expr {$ytap + 0.30}]
+            draw::rect $tapdiff $x1 $ytap $x2 [expr {$ytap + 0.34}]
+            draw::rect $tapcont [expr {$x1 + 0.09}] [expr {$ytap + 0.09}] [expr {$x2 - 0.09}] [expr {$ytap + 0.25}]
+            draw::rect m1 [expr {$x1 + 0.04}] [expr {$ytap + 0.04}] [expr {$x2 - 0.04}] [expr {$ytap + 0.30}]
             if {$type eq "p"} {
-                ota_rect nwell [expr {$x1 - 0.4}] [expr {$ytap - 0.4}] [expr {$x2 + 0.4}] [expr {$yb + $wmax + 0.4}]
+                draw::rect nwell [expr {$x1 - 0.4}] [expr {$ytap - 0.4}] [expr {$x2 + 0.4}] [expr {$yb + $wmax + 0.4}]
             }
         }
         incr k
@@ -563,42 +466,42 @@ proc draw_ota {} {
             if {[lindex $part 0] eq "cap"} {
                 lassign $part kind name x size topnet botnet dtop dbottom
                 set cy [expr {$yb + 2.0}]
-                box values [ota_snap $x]um [ota_snap $cy]um [ota_snap $x]um [ota_snap $cy]um
+                box values [draw::snap $x]um [draw::snap $cy]um [draw::snap $x]um [draw::snap $cy]um
                 magic::gencell sg13g2::cap_cmim $name w $size l $size lmax 80 wmax 80
                 # bottom plate tab
                 set xb [expr {$x + $dbottom}]
-                ota_rect m5 [expr {$xb - 0.7}] [expr {$yb + 0.4}] [expr {$xb + 0.7}] [expr {$cy + 0.3}]
-                ota_stack $xb [expr {$yb + 1.0}] 5
+                draw::rect m5 [expr {$xb - 0.7}] [expr {$yb + 0.4}] [expr {$xb + 0.7}] [expr {$cy + 0.3}]
+                draw::stack $xb [expr {$yb + 1.0}] 5
                 # top plate strap down to its own metal5 pad
                 set xt [expr {$x + $dtop}]
-                ota_rect m6 [expr {$xt - 0.9}] [expr {$yb + 0.2}] [expr {$xt + 0.9}] [expr {$cy + 1.6}]
-                ota_rect m5 [expr {$xt - 0.7}] [expr {$yb + 0.3}] [expr {$xt + 0.7}] [expr {$yb + 1.7}]
-                ota_rect via5 [expr {$xt - 0.31}] [expr {$yb + 0.69}] [expr {$xt + 0.31}] [expr {$yb + 1.31}]
-                ota_stack $xt [expr {$yb + 1.0}] 5
+                draw::rect m6 [expr {$xt - 0.9}] [expr {$yb + 0.2}] [expr {$xt + 0.9}] [expr {$cy + 1.6}]
+                draw::rect m5 [expr {$xt - 0.7}] [expr {$yb + 0.3}] [expr {$xt + 0.7}] [expr {$yb + 1.7}]
+                draw::rect via5 [expr {$xt - 0.31}] [expr {$yb + 0.69}] [expr {$xt + 0.31}] [expr {$yb + 1.31}]
+                draw::stack $xt [expr {$yb + 1.0}] 5
             } elseif {[lindex $part 0] eq "capover"} {
                 lassign $part kind name x size topnet botnet dtop dbottom
                 set ctop [expr {[dict get $chy [expr {4 * $k + 1}]] - 0.6}]
                 set cy [expr {$ctop - $size - 1.2}]
-                box values [ota_snap $x]um [ota_snap $cy]um [ota_snap $x]um [ota_snap $cy]um
+                box values [draw::snap $x]um [draw::snap $cy]um [draw::snap $x]um [draw::snap $cy]um
                 magic::gencell sg13g2::cap_cmim $name w $size l $size lmax 80 wmax 80
                 set xb [expr {$x + $dbottom}]
-                ota_rect m5 [expr {$xb - 0.7}] [expr {$ctop - 0.3}] [expr {$xb + 0.7}] [expr {$yb + 1.6}]
-                ota_stack $xb [expr {$yb + 1.0}] 5
+                draw::rect m5 [expr {$xb - 0.7}] [expr {$ctop - 0.3}] [expr {$xb + 0.7}] [expr {$yb + 1.6}]
+                draw::stack $xb [expr {$yb + 1.0}] 5
                 set xt [expr {$x + $dtop}]
-                ota_rect m6 [expr {$xt - 0.9}] [expr {$ctop - 1.6}] [expr {$xt + 0.9}] [expr {$yb + 1.8}]
-                ota_rect m5 [expr {$xt - 0.7}] [expr {$yb + 0.3}] [expr {$xt + 0.7}] [expr {$yb + 1.7}]
-                ota_rect via5 [expr {$xt - 0.31}] [expr {$yb + 0.69}] [expr {$xt + 0.31}] [expr {$yb + 1.31}]
-                ota_stack $xt [expr {$yb + 1.0}] 5
+                draw::rect m6 [expr {$xt - 0.9}] [expr {$ctop - 1.6}] [expr {$xt + 0.9}] [expr {$yb + 1.8}]
+                draw::rect m5 [expr {$xt - 0.7}] [expr {$yb + 0.3}] [expr {$xt + 0.7}] [expr {$yb + 1.7}]
+                draw::rect via5 [expr {$xt - 0.31}] [expr {$yb + 0.69}] [expr {$xt + 0.31}] [expr {$yb + 1.31}]
+                draw::stack $xt [expr {$yb + 1.0}] 5
             } else {
                 lassign $part kind name x cell count first last
                 for {set i 0} {$i < $count} {incr i} {
                     set xs [expr {$x + $i * $::ota_rpitch}]
-                    box values [ota_snap $xs]um [ota_snap [expr {$yb + 0.61}]]um [ota_snap $xs]um [ota_snap [expr {$yb + 0.61}]]um
+                    box values [draw::snap $xs]um [draw::snap [expr {$yb + 0.61}]]um [draw::snap $xs]um [draw::snap [expr {$yb + 0.61}]]um
                     getcell $cell child 0 0
                     if {$i < $count - 1} {
                         set length [dict get $::ota_rlength $cell]
                         set yj [expr {$i % 2 == 0 ? $yb + 0.61 + $length + 0.13 : $yb + 0.18}]
-                        ota_rect m1 [expr {$xs + 0.02}] $yj [expr {$xs + $::ota_rpitch + 0.48}] [expr {$yj + 0.3}]
+                        draw::rect m1 [expr {$xs + 0.02}] $yj [expr {$xs + $::ota_rpitch + 0.48}] [expr {$yj + 0.3}]
                     }
                 }
             }
@@ -614,9 +517,9 @@ proc draw_ota {} {
             if {[dict exists $spines $net]} {
                 set xs [lindex [dict get $spines $net] 0]
                 set yt [dict get $chy $ch]
-                ota_rect via1 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
-                ota_rect m2 [expr {$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
-                ota_rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+                draw::rect via1 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+                draw::rect m2 [expr {$xs - 0.2}] [expr {$yt - 0.2}] [expr {$xs + 0.2}] [expr {$yt + 0.2}]
+                draw::rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
                 dict lappend spiney $net $yt
             }
             continue
@@ -627,21 +530,21 @@ proc draw_ota {} {
         lassign $by ytap yb wmax
         foreach island [dict get $band placed] {
             lassign $island x0 w l sd gates
-            foreach term [ota_island_terms $x0 $w $l $sd $gates] {
+            foreach term [draw::island_terms $x0 $w $l $sd $gates] {
                 lassign $term net x kind
                 if {$kind eq "gate"} {
                     set yt [ota_track_y $tracks $chy [expr {4 * $k + 3}] $net]
-                    ota_rect m1 [expr {$x - 0.13}] [ota_gate_bottom $yb $w $l] [expr {$x + 0.13}] [expr {$yt + 0.15}]
+                    draw::rect m1 [expr {$x - 0.13}] [draw::gate_bottom $yb $w $l] [expr {$x + 0.13}] [expr {$yt + 0.15}]
                 } else {
                     set yt [ota_track_y $tracks $chy [expr {4 * $k + 1}] $net]
                     if {$yt eq ""} {
                         set yt [expr {$ytap + 0.17}]
-                        ota_rect m1 [expr {$x - 0.13}] [expr {$yt}] [expr {$x + 0.13}] [ota_sd_top $yb $w]
+                        draw::rect m1 [expr {$x - 0.13}] [expr {$yt}] [expr {$x + 0.13}] [draw::sd_top $yb $w]
                         continue
                     }
-                    ota_rect m1 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] [ota_sd_top $yb $w]
+                    draw::rect m1 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] [draw::sd_top $yb $w]
                 }
-                ota_rect via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+                draw::rect via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
             }
         }
         incr k
@@ -654,8 +557,8 @@ proc draw_ota {} {
                 lassign $term net x
                 set yt [ota_track_y $tracks $chy [expr {4 * $k + 1}] $net]
                 set ytop [expr {$kind eq "res" ? $yb + 0.33 : $yb + 1.0}]
-                ota_rect m1 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] $ytop
-                ota_rect via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
+                draw::rect m1 [expr {$x - 0.13}] [expr {$yt - 0.15}] [expr {$x + 0.13}] $ytop
+                draw::rect via1 [expr {$x - 0.1}] [expr {$yt - 0.1}] [expr {$x + 0.1}] [expr {$yt + 0.1}]
             }
         }
         incr k
@@ -665,10 +568,10 @@ proc draw_ota {} {
         foreach span [lindex $entry 1] {
             lassign $span net x1 x2 slot
             set yt [expr {[dict get $chy $ch] + $slot * $ota_pitch}]
-            ota_rect m2 [expr {$x1 - 0.15}] [expr {$yt - 0.15}] [expr {$x2 + 0.15}] [expr {$yt + 0.15}]
+            draw::rect m2 [expr {$x1 - 0.15}] [expr {$yt - 0.15}] [expr {$x2 + 0.15}] [expr {$yt + 0.15}]
             if {[lindex $span 4] eq "shield"} {
                 foreach xs $::ota_shield_x {
-                    ota_rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+                    draw::rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
                 }
                 lappend shieldy $yt
                 lassign [dict get $spines vss] xs hw lo hi
@@ -676,7 +579,7 @@ proc draw_ota {} {
             }
             if {[dict exists $spines $net]} {
                 set xs [lindex [dict get $spines $net] 0]
-                ota_rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
+                draw::rect via2 [expr {$xs - 0.1}] [expr {$yt - 0.1}] [expr {$xs + 0.1}] [expr {$yt + 0.1}]
                 dict lappend spiney $net $yt
             }
         }
@@ -693,19 +596,19 @@ proc draw_ota {} {
         if {$i >= 0} {
             set yp [lindex $westy $i]
             set y1 [expr {$yp - 0.4}]
-            ota_rect m3 0 $y1 [expr {$xs + 0.15}] [expr {$yp + 0.4}]
-            ota_pin $net 0 $y1 [expr {[lindex $::ota_west_pin_x $i] + 0.15}] [expr {$yp + 0.4}]
+            draw::rect m3 0 $y1 [expr {$xs + 0.15}] [expr {$yp + 0.4}]
+            draw::labelled $net m3 0 $y1 [expr {[lindex $::ota_west_pin_x $i] + 0.15}] [expr {$yp + 0.4}]
         } elseif {$lo < 0} {
             set y1 0
-            ota_pin $net [expr {$xs - $hw}] 0 [expr {$xs + $hw}] 1.2
+            draw::labelled $net m3 [expr {$xs - $hw}] 0 [expr {$xs + $hw}] 1.2
         }
-        ota_rect m3 [expr {$xs - $hw}] $y1 [expr {$xs + $hw}] $y2
+        draw::rect m3 [expr {$xs - $hw}] $y1 [expr {$xs + $hw}] $y2
     }
 
     # Input shield columns, clear of the pin stubs below
     set y2 [expr {[tcl::mathfunc::max {*}$shieldy] + 0.15}]
     foreach xs $::ota_shield_x {
-        ota_rect m3 [expr {$xs - 0.15}] [expr {[lindex $westy 1] - 0.35}] [expr {$xs + 0.15}] $y2
+        draw::rect m3 [expr {$xs - 0.15}] [expr {[lindex $westy 1] - 0.35}] [expr {$xs + 0.15}] $y2
     }
 
     # Port order follows the schematic
@@ -727,13 +630,6 @@ proc ota_track_y {tracks chy ch net} {
         }
     }
     return ""
-}
-
-proc ota_pin {net x1 y1 x2 y2} {
-    ota_rect m3 $x1 $y1 $x2 $y2
-    box values [ota_snap $x1]um [ota_snap $y1]um [ota_snap $x2]um [ota_snap $y2]um
-    label $net c metal3
-    port make
 }
 
 # STANDALONE BUILD

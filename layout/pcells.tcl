@@ -8,9 +8,10 @@ proc run_pcell_script {script args} {
 }
 
 # STANDALONE BUILD
-# A sub-cell script run alone writes its own GDS; amp_core sets ::amp_core_joined before sourcing it.
+# The script that Magic runs names its cell in ::top_cell before it sources any other, so a sub-cell
+# script sourced by a parent draws its procedures and builds nothing.
 proc build_alone {cell} {
-    if {[info exists ::amp_core_joined]} return
+    if {[info exists ::top_cell] && $::top_cell ne $cell} return
     file mkdir build/layout
     puts "$cell size: [draw_$cell]"
     gds write build/layout/$cell.gds

@@ -51,7 +51,7 @@ Each failure met while building the channel, with its cause and its fix.
 - **Minimum-area and notch errors on small devices.** The MOS generator's default source, drain and gate vias left Metal1 and Metal2 pads under M1.d and M2.d and vias too close (V1.b, M2.b). Vias are placed by hand outside the devices, pads widened to the area rule, and short Metal4 risers stretched to 0.8 µm.
 - **Well spacing.** Separate n-wells on different nets (the pseudo-resistor wells, neighbouring PMOS wells) need 3.2 µm of p-well between them in the kit's deck (NW.b1), and were drawn closer.
 - **Bottom rails of the core.** The first rails stopped at the stub centres and left 0.1 µm Metal4 notches against the via pads (M4.b). The rails now run over the full stub widths.
-- **Sub-cell scripts quitting Magic.** A sub-cell script that tested its own file name to decide on a standalone build also matched when amp_core sourced it. Each now builds alone only when `::amp_core_joined` is unset.
+- **Sub-cell scripts quitting Magic.** A sub-cell script that tested its own file name to decide on a standalone build also matched when amp_core sourced it. Each now builds alone only when the script that Magic runs named it as the top cell.
 
 ## Extracted simulation
 
