@@ -1,17 +1,17 @@
-# AMPLIFIER CORE LAYOUT
-# Each sub-cell script has KLayout write the kit's PCells that Magic cannot draw at these sizes,
-# then Magic draws the sub-cells and joins them. The GDS is built here and never committed.
+# LAYOUT
+# Each cell script has KLayout write the kit's PCells that Magic cannot draw, then Magic draws the
+# cell and writes its GDS. The GDS is built here and never committed.
 KLAYOUT_PYTHON ?= $(if $(PYTHON_EXE),$(PYTHON_EXE),python3)
 MAGIC ?= magic
 MAGICRC = $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUT_SOURCES := $(wildcard layout/*.tcl layout/*.py)
 
-build/layout/amp_core.gds: $(LAYOUT_SOURCES)
+build/layout/%.gds: $(LAYOUT_SOURCES)
 	@mkdir -p $(dir $@)
-	PYTHON_EXE=$(KLAYOUT_PYTHON) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/amp_core.tcl < /dev/null > build/layout/amp_core.log 2>&1 \
-		|| { tail -20 build/layout/amp_core.log; exit 1; }
+	PYTHON_EXE=$(KLAYOUT_PYTHON) $(MAGIC) -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log 2>&1 \
+		|| { tail -20 build/layout/$*.log; exit 1; }
 	test -s $@
-	grep "amp_core size" build/layout/amp_core.log
+	grep "^$* size" build/layout/$*.log
 
 # Picture of the layout for the documents, made from the built GDS
 layout-plot: build/layout/amp_core.gds doc/plot_layout.py
