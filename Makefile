@@ -10,9 +10,11 @@ include doc/datasheet.mk
 
 .PHONY: all deps test pytest signoff channel reltol crossings sweeps layout layout-plot clean
 
-all: build/rtl/sequencer_cosim.vvp build/layout/amp_core.gds
+LAYOUTS := $(foreach cell,unit_sources sensor amp_core,build/layout/$(cell).gds)
 
-layout: build/layout/amp_core.gds
+all: build/rtl/sequencer_cosim.vvp $(LAYOUTS)
+
+layout: $(LAYOUTS)
 
 deps:
 	$(PYTHON) -m pip install --no-cache-dir --quiet --disable-pip-version-check -r requirements.txt

@@ -1,5 +1,7 @@
 Unit source ratio between the four-unit and one-unit states
 
+.include ../cells/sensor.spice
+
 .param vdd=1.2
 
 * SUPPLIES

@@ -2,21 +2,21 @@
 * The kit's MOS subcircuits compute as, ad, ps and pd from w and ng, so junction areas are in.
 
 * REFERENCE
-XMrefsource refx iref vdd vdd sg13_lv_pmos w=32u l=8u ; moderate inversion, saturated with 0.18 V across it
-XMrefcascode iref vcas refx refx sg13_lv_pmos w=80u l=4u ; own n-well at its source to drop the body effect
+* The 32u/8u sources are drawn as two 16 um fingers and the cascodes as three, and ng says so, because
+* the kit's model gives two 16 um fingers a |VGS| 39 mV below that of one 32 um finger at 1 uA.
+XMrefsource refx iref vdd vdd sg13_lv_pmos w=32u l=8u ng=2 ; moderate inversion, saturated with 0.18 V across it
+XMrefcascode iref vcas refx refx sg13_lv_pmos w=80u l=4u ng=3 ; own n-well at its source to drop the body effect
 
 * CASCODE BIAS
 * The diode runs at a far higher current density than the cascodes, so the unit sources keep about 0.18 V across them at ss and -20 C.
-XMbiascopy biasn iref vdd vdd sg13_lv_pmos w=4u l=8u ; about 0.25 uA
+XMbiascopy biasn iref vdd vdd sg13_lv_pmos w=3u l=8u ; about 0.1 uA from the fingered reference, 0.19 V across the unit sources at ss and -20 C
 XMbiasndiode biasn biasn vss vss sg13_lv_nmos w=1u l=4u
 XMbiasnmirror vcas biasn vss vss sg13_lv_nmos w=1u l=4u
 XMcasdiode vcas vcas vdd vdd sg13_lv_pmos w=0.4u l=10u ; sets the unit source drain voltage
-Cwvcas vcas vss 30f ; wire estimate
-Cwiref iref vss 30f ; wire estimate
 
 * AMPLIFIER BIAS OUTPUT
-XMbiassource biasx iref vdd vdd sg13_lv_pmos w=32u l=8u m=5
-XMbiascascode ibias vcas biasx biasx sg13_lv_pmos w=80u l=4u m=5
+XMbiassource biasx iref vdd vdd sg13_lv_pmos w=32u l=8u ng=2 m=5
+XMbiascascode ibias vcas biasx biasx sg13_lv_pmos w=80u l=4u ng=3 m=5
 
 * UNIT SOURCES
 Xunit0 vdd vss iref vcas steer0 sensor dump steered_unit
@@ -24,15 +24,13 @@ Xunit1 vdd vss iref vcas steer1 sensor dump steered_unit
 Xunit2 vdd vss iref vcas steer2 sensor dump steered_unit
 Xunit3 vdd vss iref vcas steer3 sensor dump steered_unit
 Xunit4 vdd vss iref vcas steer4 sensor dump steered_unit
-Cwsensor sensor vss 20f ; wire estimate
-Cwdump dump vss 20f ; wire estimate
 .ends unit_sources
 
 .subckt steered_unit vdd vss vbp vcas steer sensor dump
 
 * SOURCE AND CASCODE
-XMsource x vbp vdd vdd sg13_lv_pmos w=32u l=8u ; matches the reference
-XMcascode common vcas x x sg13_lv_pmos w=80u l=4u ; weak inversion, unit output resistance 2.4 GOhm at ss, -20 C, 1.08 V
+XMsource x vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=2 ; matches the reference
+XMcascode common vcas x x sg13_lv_pmos w=80u l=4u ng=3 ; weak inversion, unit output resistance 2.4 GOhm at ss, -20 C, 1.08 V
 
 * STEERING PAIR
 * The pair shares an n-well tied to its common source, so the off switch's drain junction sees almost no bias and leaks little into the sensor when hot.
