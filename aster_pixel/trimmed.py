@@ -17,8 +17,8 @@ from . import reading, trim
 TRIM_TEMP_C = 27.0
 TRIM_VDD = 1.2
 PARENTS = ("cells/aster_pixel.spice",)
-FIXTURE = "benches/channel_top.inc"
-CHANNEL_DECK = "benches/channel.sp"
+FIXTURES = ("benches/channel_top.inc", "benches/top_wires.inc")
+ROTATION = "benches/channel_rotation.inc"
 TOP = ("xdut", "aster_pixel")
 MOS = re.compile(r"sg13_lv_[np]mos")
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)")
@@ -84,15 +84,17 @@ def linked(text, folder):
 
 
 def fixture(root, folder):
-    """The channel's fixture with its includes inlined, and the cosimulated logic linked into the run folder."""
-    return linked(inlined(root / FIXTURE).replace("$ROOT", str(root)), folder)
+    """The channel's fixture and top-level wires with their includes inlined, and the cosimulated logic
+    linked into the run folder."""
+    text = "\n".join(inlined(root / name) for name in FIXTURES)
+    return linked(text.replace("$ROOT", str(root)), folder)
 
 
 def rotation_analysis(root):
-    """The channel deck's operating-point and transient lines, so both benches run one rotation alike."""
-    lines = re.findall(r"(?m)^(?:optran|tran)\s.*$", (root / CHANNEL_DECK).read_text())
+    """The channel rotation's operating-point and transient lines, so both benches run one rotation alike."""
+    lines = re.findall(r"(?m)^(?:optran|tran)\s.*$", (root / ROTATION).read_text())
     if [line.split()[0] for line in lines] != ["optran", "tran"]:
-        raise SystemExit(f"{CHANNEL_DECK} holds no single optran line followed by one tran line")
+        raise SystemExit(f"{ROTATION} holds no single optran line followed by one tran line")
     return lines
 
 

@@ -40,7 +40,9 @@ meas tran tone when errorone=1e-6 fall=last from=20u to=29.9u
 let settle_four_us = (tfour-10u)*1e6
 let settle_one_us = (tone-20u)*1e6
 let step_mv = (vfour-vone)*1e3
-print settle_four_us settle_one_us step_mv
+compose settle_both values $&settle_four_us $&settle_one_us
+let settle_us = vecmax(settle_both)
+print settle_four_us settle_one_us settle_us step_mv
 .endc
 
 .end

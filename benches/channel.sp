@@ -3,25 +3,7 @@ channel at the mid trim code, one rotation after reset
 .include ../cells/amp_core.spice
 .include ../cells/aster_pixel.spice
 .include channel_top.inc
+.include top_wires.inc
 .param vdd=1.2 trim_code=16
-
-.control
-save v(clk) v(hold) v(outp) v(outn) i(vdd)
-
-* OPERATING POINT
-* Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic
-* and cost about 30 s before ngspice's own transient operating point, whose 10 us then failed at ss
-* transistors, bcs passives and -20 C. A 50 us transient operating point runs at once instead.
-optran 0 0 0 100n 50u 0
-
-* Steps of up to 1 us between edges, where the filtered outputs are flat, cut a quarter of the run
-* time and moved the tt reading by 0.0005 K.
-tran 100n 131u 0 1u
-meas tran idd avg i(vdd) from=30u to=130u
-let idd_ua = -idd*1e6
-echo "idd_ua = $&idd_ua"
-set wr_singlescale
-set wr_vecnames
-wrdata channel.txt v(clk) v(hold) v(outp) v(outn)
-.endc
+.include channel_rotation.inc
 .end

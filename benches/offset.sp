@@ -4,6 +4,7 @@ residual offset over one rotation with the steering held
 .include ../cells/aster_pixel.spice
 .include channel_sources.inc
 .include channel_fixture.inc
+.include top_wires.inc
 .param vdd=1.2 trim_code=16
 
 * STEERING HELD AT TWO UNITS

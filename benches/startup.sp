@@ -3,6 +3,7 @@ start-up from a supply ramp with reset low
 .include ../cells/amp_core.spice
 .include ../cells/aster_pixel.spice
 .include channel_fixture.inc
+.include top_wires.inc
 .param vdd=1.2 trim_code=16
 
 * RAMPED SUPPLY AND REFERENCES

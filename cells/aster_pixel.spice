@@ -3,8 +3,6 @@
 * BIAS AND SENSOR
 Xbias vdd vss iref ibias steer0 steer1 steer2 steer3 steer4 sensor dump unit_sources
 Xsensor sensor dump vss vss sensor    ; sref joins vss at the sensor, Kelvin return for Cin
-Cw_sensor sensor vss 20f              ; wire estimate, 200 um to the amplifier
-Cw_dump dump vss 10f                  ; wire estimate
 
 * AMPLIFIER
 * The loop-break pairs are joined here by wires, so the stability bench can open them on amp_core.

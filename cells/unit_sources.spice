@@ -30,7 +30,7 @@ Xunit4 vdd vss iref vcas steer4 sensor dump steered_unit
 
 * SOURCE AND CASCODE
 XMsource x vbp vdd vdd sg13_lv_pmos w=32u l=8u ng=2 ; matches the reference
-XMcascode common vcas x x sg13_lv_pmos w=80u l=4u ng=3 ; weak inversion, unit output resistance 2.4 GOhm at ss, -20 C, 1.08 V
+XMcascode common vcas x x sg13_lv_pmos w=80u l=4u ng=3 ; weak inversion, unit output resistance 3.6 GOhm at ss, -20 C, 1.08 V, sensor at 0.70 V
 
 * STEERING PAIR
 * The pair shares an n-well tied to its common source, so the off switch's drain junction sees almost no bias and leaks little into the sensor when hot.

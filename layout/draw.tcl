@@ -29,10 +29,17 @@ proc draw::stack {x y top} {
     }
 }
 
+# Via from metal level to level + 1 (2 to 4), with square pads; a 0.3 um pad fits a 0.3 um line
+proc draw::via {level x y {pad 0.6}} {
+    set half [expr {$pad / 2.0}]
+    set cut [expr {$pad > 0.5 ? 0.15 : 0.1}]
+    rect m$level [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect m[expr {$level + 1}] [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    rect via$level [expr {$x - $cut}] [expr {$y - $cut}] [expr {$x + $cut}] [expr {$y + $cut}]
+}
+
 proc draw::via3 {x y} {
-    rect m3 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect m4 [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-    rect via3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    via 3 $x $y
 }
 
 # Vias along a wide stub, one per micron

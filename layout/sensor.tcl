@@ -192,12 +192,15 @@ proc sensor::draw {} {
 
     # PINS
     # sensor and sref leave east towards the input capacitors, dump, vss and the unit current south.
+    # The sensor net has a pin on each side, so both are kept for the top cell.
     foreach net {dump vss sensor} {
         set x [expr {$net eq "sensor" ? $east(sensor) : $west($net)}]
         draw::labelled $net m3 [expr {$x - 0.4}] 0 [expr {$x + 0.4}] 1.0
     }
+    variable unit_pin [list [expr {$east(sensor) - 0.4}] 0 [expr {$east(sensor) + 0.4}] 1.0]
+    variable input_pin [list [expr {$width - 0.8}] [expr {$track(sensor,1) - 0.4}] $width [expr {$track(sensor,1) + 0.4}]]
     draw::labelled sref m3 [expr {$width - 0.8}] [expr {$track(sref,0) - 0.4}] $width [expr {$track(sref,0) + 0.4}]
-    draw::labelled sensor m3 [expr {$width - 0.8}] [expr {$track(sensor,1) - 0.4}] $width [expr {$track(sensor,1) + 0.4}]
+    draw::labelled sensor m3 {*}$input_pin
     sensor::paint_cuts
 
     # Port order follows the schematic

@@ -7,15 +7,15 @@ from aster_pixel import trimmed
 ROOT = Path(__file__).resolve().parent.parent
 
 
-def test_rotation_follows_the_channel_deck():
+def test_rotation_follows_the_channel_rotation():
     analysis = trimmed.rotation_analysis(ROOT)
     assert [line.split()[0] for line in analysis] == ["optran", "tran"]
     assert analysis[1].split()[2] == "131u"
 
 
 @pytest.mark.parametrize("control", ["tran 100n 131u\n", "optran 0 0 0 100n 50u 0\n", "tran 1n 1u\noptran 0 0 0 1n 1u 0\n"])
-def test_channel_deck_without_its_analysis_fails(tmp_path, control):
+def test_rotation_without_its_analysis_fails(tmp_path, control):
     (tmp_path / "benches").mkdir()
-    (tmp_path / trimmed.CHANNEL_DECK).write_text(f"channel\n.control\n{control}.endc\n.end\n")
+    (tmp_path / trimmed.ROTATION).write_text(f"channel\n.control\n{control}.endc\n.end\n")
     with pytest.raises(SystemExit):
         trimmed.rotation_analysis(tmp_path)

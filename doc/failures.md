@@ -10,6 +10,7 @@ Each failure met while building the channel, with its cause and its fix.
 
 ## Sensor
 
+- **Self-heating lost in the extraction.** The extracted npn13G2 instances carry Nx alone, so the drawn sensor simulates with the kit's default self-heating, while the schematic had it off. The drawn cells ran at every corner, and the curvature moved by under 0.02 °C, so the schematic now keeps the default too and both agree.
 - **Curvature over-corrected at the planned Rx.** About 680 kΩ gave −0.2 °C at −20 °C and +0.38 °C at 80 °C after a 27 °C trim, because rppd's own +170 ppm/K adds to the correction. A sweep of its length put Rx at 606 kΩ (Rx·Iu = 0.61 V).
 
 ## Channel
@@ -51,6 +52,15 @@ Each failure met while building the channel, with its cause and its fix.
 - **Minimum-area and notch errors on small devices.** The MOS generator's default source, drain and gate vias left Metal1 and Metal2 pads under M1.d and M2.d and vias too close (V1.b, M2.b). Vias are placed by hand outside the devices, pads widened to the area rule, and short Metal4 risers stretched to 0.8 µm.
 - **Well spacing.** Separate n-wells on different nets (the pseudo-resistor wells, neighbouring PMOS wells) need 3.2 µm of p-well between them in the kit's deck (NW.b1), and were drawn closer.
 - **Bottom rails of the core.** The first rails stopped at the stub centres and left 0.1 µm Metal4 notches against the via pads (M4.b). The rails now run over the full stub widths.
+- **Unit sources extracted with less headroom than the schematic.** The 32/8 µm sources are drawn as two 16 µm fingers and the cascodes as three, and the kit's model gives two fingers a |VGS| 39 mV lower than one 32 µm finger at 1 µA. The extraction left 117 mV across the cascode at ss_cold and the unit output resistance fell to 0.44 GΩ at 0.75 V on the sensor. The schematic now carries the finger counts (`ng`), and the cascode bias copy went from 4 to 3 µm, which gives 3.6 GΩ at 0.70 V and 1.26 GΩ at 0.75 V.
+- **Spacing at the unit drivers.** On 0.5 µm strips the drain via of the driver NMOS sat 0.17 µm from the lower gate via (M2.b). The driver drain vias moved 0.07 µm up. The same shift on every short strip then put the cascode diode's pad 0.16 µm from its upper gate bar (M1.b), so it applies to the driver NMOS alone.
+- **Bias-output sources apart in LVS.** Each of the five drawn bias-output sources fed only its own cascode, while the schematic's m=5 pair shares one drain. A line between the rows now joins the five drains.
+- **Unit 0 shorted to vdd.** A floating-point comparison of a terminal's x with its column centre drew unit 0's drain strip as a vdd strip. Strips are now picked by their index.
+- **npn ring contacts.** Magic's psc painted 0.5 µm wide put contacts too near the ring edges (Cnt.c, Cnt.g2, npnG2.e). The sensor's rings are psd with a 0.16 µm psc strip down the centre.
+- **Rx dummies under Rx's SalBlock.** At 0.18 µm from Rx the dummy strips' contact heads sat under its SalBlock (Sal.e, Rppd.a, Rppd.c, Rppd.e), and at 0.34 and 0.4 µm the implant edges and EXTBlock gaps broke Sal.d and EXTB.b. The dummies sit 0.72 µm from Rx.
+- **Duplicate pin names in the macro.** The sensor cell labels its sensor net on the east and on the south edge, and the top cell's pin lookup returned the south label for the east run, which left a Metal3 notch (M3.b). The sensor cell now keeps both pin rectangles for the top cell.
+- **sref and the input shields floating in the macro.** The Kelvin stub joined sref to the shields of the run to the input capacitors, but those shields reached no other vss, so LVS found sref apart from vss. A Metal5 strap now joins them to the cover of the run from the unit sources.
+- **Top-level wire estimates in the drawn macro's schematic.** LVS of the macro refuses the ideal capacitors that stood for the top-level wires in `cells/aster_pixel.spice`. The estimates moved to the benches that simulate the top level from its schematic (`benches/top_wires.inc`), with figures from the macro's extraction.
 - **Sub-cell scripts quitting Magic.** A sub-cell script that tested its own file name to decide on a standalone build also matched when amp_core sourced it. Each now builds alone only when the script that Magic runs named it as the top cell.
 
 ## Extracted simulation
