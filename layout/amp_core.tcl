@@ -150,12 +150,7 @@ proc draw_amp_core {} {
         draw::labelled $net m3 $x1 $y1 $x2 $y2
     }
 
-    # Port order follows the schematic
-    set n 1
-    foreach port $core_ports {
-        port $port index $n
-        incr n
-    }
+    draw::number_ports $core_ports
     select top cell
     return [box values]
 }

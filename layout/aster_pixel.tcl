@@ -278,12 +278,7 @@ proc macro::draw {} {
     draw::labelled vdd m4 $west $vdd1 [expr {$west + 2.0}] $vdd2
     draw::labelled vss m4 $west $vss1 [expr {$west + 2.0}] $vss2
 
-    # Port order follows the schematic
-    set n 1
-    foreach port $ports {
-        port $port index $n
-        incr n
-    }
+    draw::number_ports $ports
     foreach port {vdd vss} use {power ground} {
         port $port class inout
         port $port use $use

@@ -58,6 +58,15 @@ proc draw::labelled {net layer x1 y1 x2 y2 {port 1}} {
     if {$port} {port make}
 }
 
+# Port numbers in the schematic's order
+proc draw::number_ports {ports} {
+    set n 1
+    foreach port $ports {
+        port $port index $n
+        incr n
+    }
+}
+
 # PLACEMENT
 # Pin rectangle of a sub-cell, in the sub-cell's own coordinates
 proc draw::pin {cell net} {
@@ -170,4 +179,134 @@ proc draw::sd_top {yb w} {
 proc draw::gate_bottom {yb w l} {
     set gpc [expr {$l < 0.3 ? 0.32 : 0.22}]
     return [expr {$yb + $w + $gpc - 0.13}]
+}
+
+# SMALL VIAS
+# The Metal1 pad is kept low so that it fits on the thin strips of 0.3 um wide devices.
+proc draw::via1 {x y} {
+    rect m1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$x + 0.14}] [expr {$y + 0.15}]
+    rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc draw::via2 {x y} {
+    rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$x + 0.14}] [expr {$y + 0.15}]
+    rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
+    rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+proc draw::vertical {layer x y1 y2 {half 0.14}} {
+    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
+}
+
+# TRACKS
+# A track is a Metal3 line, named by a key (a net, or a group and a net) and its height, that grows to
+# cover every point that reaches it. A cell starts its own set and paints it once every point is in.
+namespace eval draw {
+    variable tracks [dict create]
+    variable definitions [dict create]
+}
+
+proc draw::new_tracks {} {
+    variable tracks [dict create]
+}
+
+proc draw::reach {key y x} {
+    variable tracks
+    set name [list $key $y]
+    if {[dict exists $tracks $name]} {
+        lassign [dict get $tracks $name] low high
+        dict set tracks $name [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
+    } else {
+        dict set tracks $name [list $x $x]
+    }
+}
+
+proc draw::track_span {key y} {
+    variable tracks
+    return [dict get $tracks [list $key $y]]
+}
+
+proc draw::paint_tracks {} {
+    variable tracks
+    dict for {name span} $tracks {
+        set y [lindex $name 1]
+        lassign $span low high
+        rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
+    }
+}
+
+# Metal1 point up or down to a track
+proc draw::drop {key x y ytrack} {
+    via1 $x $y
+    vertical m2 $x $y $ytrack
+    via2 $x $ytrack
+    reach $key $ytrack $x
+}
+
+# Metal2 jumper between tracks of one key
+proc draw::jump {key x args} {
+    vertical m2 $x [tcl::mathfunc::min {*}$args] [tcl::mathfunc::max {*}$args]
+    foreach ytrack $args {
+        via2 $x $ytrack
+        reach $key $ytrack $x
+    }
+}
+
+# GENERATOR TRANSISTORS
+# A transistor from Magic's generator in its own tap ring, one cell definition for each size. The
+# geometry about the device origin: source and drain strips at +-(l/2 + 0.19), gate contacts at
+# +-(w/2 + 0.22), tap ring centre lines at x +-(l/2 + 0.70) and y +-(w/2 + 0.59). With flip 1 the
+# drain is on the right.
+proc draw::mos {type w l x y {flip 0}} {
+    variable definitions
+    set key "$type $w $l"
+    if {![dict exists $definitions $key]} {
+        box values -200 -200 -200 -200
+        magic::gencell sg13g2::sg13_lv_$type generated w $w l $l nf 1 m 1 guard 1 viagate 0 viasrc 0 viadrn 0
+        dict set definitions $key [instance list celldef generated]
+        select cell generated
+        delete
+    }
+    if {$flip} {
+        getcell [dict get $definitions $key] child 0 0 parent $x $y h
+    } else {
+        getcell [dict get $definitions $key] child 0 0 parent $x $y
+    }
+    set sd [expr {$l / 2.0 + 0.19}]
+    set gate [expr {$w / 2.0 + 0.22}]
+
+    # Short gates leave contact pads under the Metal1 area rule, so both are widened.
+    if {$l < 0.6} {
+        foreach edge {1 -1} {
+            set yg [expr {$y + $edge * $gate}]
+            rect m1 [expr {$x - 0.22}] [expr {$yg - 0.11}] [expr {$x + 0.22}] [expr {$yg + 0.11}]
+        }
+    }
+    set side [expr {$flip ? 1 : -1}]
+    return [dict create x $x y $y gate $gate sd $sd side $side \
+        ringx [expr {$l / 2.0 + 0.70}] ringy [expr {$w / 2.0 + 0.59}] \
+        strip [expr {max($w / 2.0 - 0.07, 0.105)}] \
+        drain [expr {$x + $side * $sd}] source [expr {$x - $side * $sd}]]
+}
+
+# Source or drain strip to the nearest ring side
+proc draw::strap_to_ring {g which} {
+    set x [dict get $g $which]
+    set edge [expr {$x > [dict get $g x] ? 1 : -1}]
+    set ring [expr {[dict get $g x] + $edge * [dict get $g ringx]}]
+    set half [expr {min(0.15, [dict get $g strip])}]
+    set y [dict get $g y]
+    rect m1 [expr {min($x, $ring)}] [expr {$y - $half}] [expr {max($x, $ring)}] [expr {$y + $half}]
+}
+
+# Gate to drain at the lower contact
+proc draw::diode {g} {
+    set x [dict get $g x]
+    set y [dict get $g y]
+    set side [dict get $g side]
+    set outer [expr {[dict get $g drain] + $side * 0.15}]
+    set inner [expr {$x + $side * ([dict get $g sd] - 0.31)}]
+    rect m1 [expr {min($outer, $inner)}] [expr {$y - [dict get $g gate] - 0.08}] \
+        [expr {max($outer, $inner)}] [expr {$y - [dict get $g strip] + 0.1}]
 }

@@ -611,12 +611,7 @@ proc draw_ota {} {
         draw::rect m3 [expr {$xs - 0.15}] [expr {[lindex $westy 1] - 0.35}] [expr {$xs + 0.15}] $y2
     }
 
-    # Port order follows the schematic
-    set n 1
-    foreach port $ota_ports {
-        port $port index $n
-        incr n
-    }
+    draw::number_ports $ota_ports
     select top cell
     return [list $width $top]
 }

@@ -203,12 +203,7 @@ proc sensor::draw {} {
     draw::labelled sensor m3 {*}$input_pin
     sensor::paint_cuts
 
-    # Port order follows the schematic
-    set n 1
-    foreach port $ports {
-        port $port index $n
-        incr n
-    }
+    draw::number_ports $ports
     select top cell
     return [box values]
 }

@@ -34,119 +34,11 @@ namespace eval unit {
 
     # east risers on Metal3
     variable riser {vcas 229.6 iref 230.6 vdd 231.6}
-
-    variable definitions
-    variable tracks
-}
-
-# SMALL HELPERS
-# Candidates for draw.tcl: a generator device in its own tap ring, and Metal2 drops from its
-# terminals to Metal3 tracks that grow to cover every point that reaches them.
-proc unit::via1 {x y} {
-    draw::rect m1 [expr {$x - 0.15}] [expr {$y - 0.11}] [expr {$x + 0.15}] [expr {$y + 0.11}]
-    draw::rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$x + 0.14}] [expr {$y + 0.15}]
-    draw::rect via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc unit::via2 {x y} {
-    draw::rect m2 [expr {$x - 0.14}] [expr {$y - 0.15}] [expr {$x + 0.14}] [expr {$y + 0.15}]
-    draw::rect m3 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    draw::rect via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
-
-proc unit::vertical {layer x y1 y2 {half 0.14}} {
-    draw::rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - 0.15}] [expr {$x + $half}] [expr {max($y1, $y2) + 0.15}]
-}
-
-proc unit::reach {key y x} {
-    variable tracks
-    if {[dict exists $tracks "$key $y"]} {
-        lassign [dict get $tracks "$key $y"] low high
-        dict set tracks "$key $y" [list [expr {min($low, $x)}] [expr {max($high, $x)}]]
-    } else {
-        dict set tracks "$key $y" [list $x $x]
-    }
-}
-
-proc unit::draw_tracks {} {
-    variable tracks
-    dict for {key span} $tracks {
-        lassign $key name net y
-        lassign $span low high
-        draw::rect m3 [expr {$low - 0.15}] [expr {$y - 0.15}] [expr {$high + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# Metal1 point to a Metal3 track of its group
-proc unit::drop {group net x y ytrack} {
-    via1 $x $y
-    vertical m2 $x $y $ytrack
-    via2 $x $ytrack
-    reach "$group $net" $ytrack $x
-}
-
-proc unit::jump {group net x y1 y2} {
-    vertical m2 $x $y1 $y2
-    foreach y [list $y1 $y2] {
-        via2 $x $y
-        reach "$group $net" $y $x
-    }
-}
-
-# Generator geometry about the device origin: source and drain strips at +-(l/2 + 0.19), gate
-# contacts at +-(w/2 + 0.22), tap ring centre lines at x +-(l/2 + 0.70) and y +-(w/2 + 0.59).
-# With flip 1 the drain is on the right.
-proc unit::mos {type w l x y {flip 0}} {
-    variable definitions
-    set key "$type $w $l"
-    if {![dict exists $definitions $key]} {
-        box values -200 -200 -200 -200
-        magic::gencell sg13g2::sg13_lv_$type generated w $w l $l nf 1 m 1 guard 1 viagate 0 viasrc 0 viadrn 0
-        dict set definitions $key [instance list celldef generated]
-        select cell generated
-        delete
-    }
-    set orient [expr {$flip ? "h" : ""}]
-    getcell [dict get $definitions $key] child 0 0 parent $x $y {*}$orient
-    set sd [expr {$l / 2.0 + 0.19}]
-    set gate [expr {$w / 2.0 + 0.22}]
-
-    # short gates leave contact pads under the Metal1 area rule
-    if {$l < 0.6} {
-        foreach edge {1 -1} {
-            set yg [expr {$y + $edge * $gate}]
-            draw::rect m1 [expr {$x - 0.22}] [expr {$yg - 0.11}] [expr {$x + 0.22}] [expr {$yg + 0.11}]
-        }
-    }
-    set side [expr {$flip ? 1 : -1}]
-    return [dict create x $x y $y gate $gate sd $sd side $side \
-        ringx [expr {$l / 2.0 + 0.70}] ringy [expr {$w / 2.0 + 0.59}] \
-        strip [expr {max($w / 2.0 - 0.07, 0.105)}] \
-        drain [expr {$x + $side * $sd}] source [expr {$x - $side * $sd}]]
-}
-
-proc unit::source_to_ring {g} {
-    set x [dict get $g source]
-    set ring [expr {[dict get $g x] - [dict get $g side] * [dict get $g ringx]}]
-    set half [expr {min(0.15, [dict get $g strip])}]
-    set y [dict get $g y]
-    draw::rect m1 [expr {min($x, $ring)}] [expr {$y - $half}] [expr {max($x, $ring)}] [expr {$y + $half}]
-}
-
-# Gate to drain at the lower contact
-proc unit::diode {g} {
-    set x [dict get $g x]
-    set y [dict get $g y]
-    set side [dict get $g side]
-    set outer [expr {[dict get $g drain] + $side * 0.15}]
-    set inner [expr {$x + $side * ([dict get $g sd] - 0.31)}]
-    draw::rect m1 [expr {min($outer, $inner)}] [expr {$y - [dict get $g gate] - 0.08}] \
-        [expr {max($outer, $inner)}] [expr {$y - [dict get $g strip] + 0.1}]
 }
 
 proc unit::gate_down {group net g ytrack} {
     set y [expr {[dict get $g y] - [dict get $g gate]}]
-    drop $group $net [dict get $g x] $y $ytrack
+    draw::drop [list $group $net] [dict get $g x] $y $ytrack
 }
 
 # On thin strips the pad grows inwards to reach the Metal1 area rule.
@@ -158,21 +50,21 @@ proc unit::drain_up {group net g ytrack {shift 0}} {
         draw::rect m1 [expr {min($x - $inward * 0.15, $x + $inward * 0.35)}] [expr {$y - 0.11}] \
             [expr {max($x - $inward * 0.15, $x + $inward * 0.35)}] [expr {$y + 0.11}]
     }
-    drop $group $net $x $y $ytrack
+    draw::drop [list $group $net] $x $y $ytrack
 }
 
 # Ring corner on the west side, up to a Metal3 track or down to the Metal2 rail
 proc unit::ring_up {group net g ytrack} {
     set x [expr {[dict get $g x] - [dict get $g ringx]}]
-    drop $group $net $x [expr {[dict get $g y] + [dict get $g ringy]}] $ytrack
+    draw::drop [list $group $net] $x [expr {[dict get $g y] + [dict get $g ringy]}] $ytrack
 }
 
 proc unit::ring_to_rail {g} {
     variable rail
     set x [expr {[dict get $g x] - [dict get $g ringx]}]
     set y [expr {[dict get $g y] - [dict get $g ringy]}]
-    via1 $x $y
-    vertical m2 $x $y $rail
+    draw::via1 $x $y
+    draw::vertical m2 $x $y $rail
 }
 
 # Tap strip of Metal1 over contacts, nSD diffusion
@@ -321,7 +213,7 @@ proc unit::draw_cascodes {} {
     # vcas line to its riser
     set x1 [expr {[centre 0] - $half + 1.0}]
     draw::rect m2 $x1 [expr {$yvcas - 0.15}] [expr {[dict get $riser vcas] + 0.14}] [expr {$yvcas + 0.15}]
-    via2 [dict get $riser vcas] $yvcas
+    draw::via2 [dict get $riser vcas] $yvcas
     return [list $drains $yvcas]
 }
 
@@ -337,15 +229,15 @@ proc unit::draw_steering {index xp} {
     variable join
     set group "unit$index"
 
-    set n1 [mos nmos 0.5 0.13 [expr {$xp - 12.13}] $row 0]
-    set n2 [mos nmos 0.5 0.13 [expr {$xp - 10.6}] $row 1]
-    set p1 [mos pmos 1 0.13 [expr {$xp - 8.03}] $row 0]
-    set p2 [mos pmos 1 0.13 [expr {$xp - 6.5}] $row 1]
-    set tosensor [mos pmos 2 0.13 [expr {$xp - 0.765}] $row 0]
-    set todump [mos pmos 2 0.13 [expr {$xp + 0.765}] $row 1]
+    set n1 [draw::mos nmos 0.5 0.13 [expr {$xp - 12.13}] $row 0]
+    set n2 [draw::mos nmos 0.5 0.13 [expr {$xp - 10.6}] $row 1]
+    set p1 [draw::mos pmos 1 0.13 [expr {$xp - 8.03}] $row 0]
+    set p2 [draw::mos pmos 1 0.13 [expr {$xp - 6.5}] $row 1]
+    set tosensor [draw::mos pmos 2 0.13 [expr {$xp - 0.765}] $row 0]
+    set todump [draw::mos pmos 2 0.13 [expr {$xp + 0.765}] $row 1]
 
     foreach g [list $n1 $n2 $p1 $p2 $tosensor $todump] {
-        source_to_ring $g
+        draw::strap_to_ring $g source
     }
 
     # cascode drain down to the pair's shared ring
@@ -360,8 +252,8 @@ proc unit::draw_steering {index xp} {
         drain_up $group $drain $g [dict get $high $drain] $shift
         gate_down $group $gate $g [dict get $low $gate]
     }
-    jump $group steerb [expr {$xp - 4.6}] [dict get $high steerb] [dict get $low steerb]
-    jump $group steerbuf [expr {$xp - 3.4}] [dict get $high steerbuf] [dict get $low steerbuf]
+    draw::jump [list $group steerb] [expr {$xp - 4.6}] [dict get $high steerb] [dict get $low steerb]
+    draw::jump [list $group steerbuf] [expr {$xp - 3.4}] [dict get $high steerbuf] [dict get $low steerbuf]
 
     # steering pair
     foreach g [list $tosensor $todump] gate $pair_gates {
@@ -384,15 +276,15 @@ proc unit::draw_bias {} {
     variable high
     variable buses
     variable riser
-    set ndiode [mos nmos 1 4 171.5 $row 0]
-    set nmirror [mos nmos 1 4 176.9 $row 1]
-    set casdiode [mos pmos 0.4 10 186.4 $row 0]
-    set copy [mos pmos 3 8 198.5 $row 0]
+    set ndiode [draw::mos nmos 1 4 171.5 $row 0]
+    set nmirror [draw::mos nmos 1 4 176.9 $row 1]
+    set casdiode [draw::mos pmos 0.4 10 186.4 $row 0]
+    set copy [draw::mos pmos 3 8 198.5 $row 0]
     foreach g [list $ndiode $nmirror $casdiode $copy] {
-        source_to_ring $g
+        draw::strap_to_ring $g source
     }
-    diode $ndiode
-    diode $casdiode
+    draw::diode $ndiode
+    draw::diode $casdiode
     ring_up shield vss $ndiode [dict get $buses shield]
     ring_to_rail $casdiode
     ring_to_rail $copy
@@ -403,9 +295,9 @@ proc unit::draw_bias {} {
     drain_up bias vcas $casdiode [dict get $high vcas]
     gate_down bias biasn $nmirror [dict get $low biasn]
     gate_down bias iref $copy [dict get $low iref]
-    jump bias biasn 174.2 [dict get $high biasn] [dict get $low biasn]
-    reach "bias vcas" [dict get $high vcas] [dict get $riser vcas]
-    reach "bias iref" [dict get $low iref] [dict get $riser iref]
+    draw::jump {bias biasn} 174.2 [dict get $high biasn] [dict get $low biasn]
+    draw::reach {bias vcas} [dict get $high vcas] [dict get $riser vcas]
+    draw::reach {bias iref} [dict get $low iref] [dict get $riser iref]
 }
 
 proc draw_unit_sources {} {
@@ -421,8 +313,7 @@ proc draw_unit_sources {} {
         variable high
         variable strap_vss
         variable strap_vdd
-        variable definitions [dict create]
-        variable tracks [dict create]
+        draw::new_tracks
 
         load unit_sources -silent
         box values 0 0 0 0
@@ -443,36 +334,36 @@ proc draw_unit_sources {} {
                 }
                 bias {
                     draw::rect m1 [expr {$x - 0.13}] [expr {[dict get $collect ibias] - 0.15}] [expr {$x + 0.13}] $join
-                    via1 $x [dict get $collect ibias]
+                    draw::via1 $x [dict get $collect ibias]
                 }
                 ref {
                     draw::rect m1 [expr {$x - 0.13}] [expr {[dict get $collect iref] - 0.15}] [expr {$x + 0.13}] $join
-                    via1 $x [dict get $collect iref]
+                    draw::via1 $x [dict get $collect iref]
                     set iref_x $x
                 }
             }
         }
         set y [dict get $collect ibias]
         draw::rect m2 [expr {[lindex $drains 1] - 1.0}] [expr {$y - 0.15}] [expr {$width - 0.4}] [expr {$y + 0.15}]
-        via2 [expr {$width - 0.4}] $y
+        draw::via2 [expr {$width - 0.4}] $y
         draw::labelled ibias m3 [expr {$width - 0.8}] [expr {$y - 0.4}] $width [expr {$y + 0.4}]
         set y [dict get $collect iref]
         draw::rect m2 [expr {$iref_x - 0.15}] [expr {$y - 0.15}] [dict get $riser iref] [expr {$y + 0.15}]
-        via2 [dict get $riser iref] $y
+        draw::via2 [dict get $riser iref] $y
 
         draw_bias
-        draw_tracks
+        draw::paint_tracks
 
         # SENSOR AND DUMP BUSES
         # Each bus runs on Metal3 from the west edge to its last stub, between vss shields that
         # are strapped to the vss strap above.
         foreach net {sensor dump} {
             set y [dict get $buses $net]
-            lassign [dict get $tracks "bus $net $y"] x1 x2
+            lassign [draw::track_span [list bus $net] $y] x1 x2
             draw::rect m3 0 [expr {$y - 0.15}] [expr {$x2 + 0.15}] [expr {$y + 0.15}]
             draw::labelled $net m3 0 [expr {$y - 0.15}] 0.6 [expr {$y + 0.15}]
         }
-        lassign [dict get $tracks "shield vss [dict get $buses shield]"] x1 shield_east
+        lassign [draw::track_span {shield vss} [dict get $buses shield]] x1 shield_east
         set shield_east [expr {$shield_east + 0.15}]
         foreach name {shield top_shield} {
             set y [dict get $buses $name]
@@ -490,21 +381,16 @@ proc draw_unit_sources {} {
         set x [dict get $riser vdd]
         draw::rect m3 [expr {$x - 0.3}] [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {($y1 + $y2) / 2.0 + 0.3}]
         draw::via3 $x [expr {($y1 + $y2) / 2.0}]
-        via2 $x $rail
+        draw::via2 $x $rail
         draw::rect m2 15.0 [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {$rail + 0.25}]
         set x [dict get $riser vcas]
         draw::rect m3 [expr {$x - 0.15}] [expr {[dict get $high vcas] - 0.15}] [expr {$x + 0.15}] [expr {$yvcas + 0.15}]
         set x [dict get $riser iref]
         draw::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [expr {$ygate + 0.15}]
-        via2 $x $ygate
+        draw::via2 $x $ygate
         draw::labelled iref m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.8
 
-        # Port order follows the schematic
-        set n 1
-        foreach port $ports {
-            port $port index $n
-            incr n
-        }
+        draw::number_ports $ports
         select top cell
         return [box values]
     }
