@@ -10,10 +10,14 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGS = {
-    "aster_pixel": ("The channel: every bench that holds amp_core simulates it extracted, and the unit sources and the "
-                    "sensor from their schematics. signoff labels a run 'schematic' when any block in it is "
-                    "simulated from its schematic."),
+    "aster_pixel": ("The channel: every bench simulates the unit sources, the sensor and amp_core from their layout "
+                    "extractions, and the top level from its schematic with the wire estimates taken from the "
+                    "drawn macro. signoff labels a run 'schematic' when any block in it is simulated from its "
+                    "schematic."),
     "amp_core": "The drawn amplifier core alone, extracted.",
+    "unit_sources": "The drawn unit sources alone, extracted, with the sensor's schematic as their load.",
+    "sensor": "The drawn sensor alone, extracted, fed by bench current sources.",
+    "macro": "The whole macro, extracted flat from its layout.",
 }
 CORNERS = ("tt", "ss_cold", "ff_hot")
 

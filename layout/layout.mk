@@ -13,6 +13,7 @@ build/layout/%.gds: $(LAYOUT_SOURCES)
 	test -s $@
 	grep "^$* size" build/layout/$*.log
 
-# Picture of the layout for the documents, made from the built GDS
-layout-plot: build/layout/amp_core.gds doc/plot_layout.py
+# Pictures of the macro and of amp_core for the documents, made from the built GDS
+layout-plot: build/layout/aster_pixel.gds build/layout/amp_core.gds doc/plot_layout.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/aster_pixel.gds doc/aster_pixel_layout.png
 	$(KLAYOUT_PYTHON) doc/plot_layout.py build/layout/amp_core.gds doc/amp_core_layout.png
