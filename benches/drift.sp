@@ -13,10 +13,17 @@ Vstep amp_in sensor pwl(0 0 135u 0 140u -70m)
 Xamp vdd 0 amp_in 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_cosim
+
+* OPERATING POINT
 * This bench runs at each corner's own temperature only, where a 0.7 V guess on the npn nodes helps
 * the operating point at ss_cold.
-.nodeset v(sensor)=0.70 v(dump)=0.68 v(xamp.inp)=0.5 v(xamp.inn)=0.5
-.nodeset v(aop)=0.5 v(aon)=0.5 v(outp)=0.5 v(outn)=0.5
+.nodeset v(sensor)=0.70 v(dump)=0.68 v(xamp.inp)=0.5 v(xamp.inn)=0.5 v(outp)=0.5 v(outn)=0.5
+
+* The pseudo-resistor wells carry only femtoamperes, so Newton never settles them, and with the outputs
+* free, gmin stepping runs into a state with both outputs at 0 V. The transient operating point therefore
+* holds the wells and both OTA outputs at vcm, and ngspice releases them at the first time point. The
+* reset level lies 0.7 to 1.2 mV above vcm, and a hold there moved the readings by under 0.4 mK.
+.ic v(xamp.xota_biasp)=0.5 v(xamp.xota_biasn)=0.5 v(aop)=0.5 v(aon)=0.5
 
 .control
 save v(clk) v(hold) v(outp) v(outn) v(aop) v(aon)

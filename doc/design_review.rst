@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before design work, each time from the requirements and the plan
 alone. Each finding below is a failing case worked from the plan's own figures, with the fix that
 the design carries and the test or run that covers it. R1 to R8 come from the first review, S1 to
-S4 from the second, and D1 to D6 from the review of the layout plan. Severity is high where the channel would miss a binding row, medium where it
-would eat a budget line, low otherwise.
+S4 from the second, D1 to D6 from the review of the layout plan, and E1 to E3 from the review of
+the drawn core and of the plan past the specification. Severity is high where the channel would
+miss a binding row, medium where it would eat a budget line, low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -152,3 +153,30 @@ would eat a budget line, low otherwise.
        282 mK to 110 mK on the schematic.
      - Row ``reading_resolution`` (our own, at most 150 mK) from the noise bench's integrated
        ``.noise`` spectrum.
+   * - E1
+     - Cf0 and the trim units lie below the Cin array, off its centroid, and the bit-0 unit sits
+       half a pitch off the trim array's centre. A linear MIM gradient then changes Cin/Cf, which
+       the trim removes but which eats the downward trim range (3.13 % against 3 %).
+     - low
+     - Cf0 and the trim units placed symmetric about Cin's centroid when the MIM array is redrawn
+       to add Cvbe for the VBE path. Until then the array stands as drawn, and this row is open.
+     - Rows ``trim_range_up`` and ``trim_range_down`` on the redrawn array.
+   * - E2
+     - The clean-clone CI took 34 minutes on 8 cores: the trimmed bench's 38 points held about
+       two thirds of the CPU time, and the configurations ran one after another while a quarter of
+       the cores idled. The drawn macro adds a configuration and three flat channel runs.
+     - medium
+     - Rotations at reltol 1e-4 instead of 1e-5, which halves each one and moved the tt reading by
+       0.002 K and the worst trimmed points by under 0.003 °C. The drawn blocks' configurations
+       run beside the channel's on two more cores.
+     - The clean-clone CI time with its split by bench, and the tolerance comparison, in
+       ``doc/runs.md``.
+   * - E3
+     - The drift bench's operating point came from ngspice's transient fallback, so a node could
+       float or be unsettled under the row's figure. With the drawn blocks the fallback then failed
+       at tt and ff_hot.
+     - low
+     - During the operating point alone the pseudo-resistor wells and both OTA outputs are held at
+       vcm (``.ic``, released at the first time point), and dynamic gmin stepping converges at
+       every corner. The readings moved by under 1 mK against a 50 µs transient operating point.
+     - Row ``vbe_step_between_rotations``, whose runs no longer note the transient fallback.

@@ -71,6 +71,8 @@ Each failure met while building the channel, with its cause and its fix.
 - **Start-up row missed at 140 µs.** Inside the OTA the hold and holdb lines ran beside inn (13.9 fF) and the fold bias vbp (11.9 fF), so every hold edge kicked the output common mode by 9 to 10.5 mV against 3.5 mV on the schematic, past the 10 mV bound. The reset switches and the hold inverter moved next to the hold pin, the input pair's tracks run between vss shields, and in the channel below the OTA vdd now separates hold from cmc. Every coupling of hold and holdb to a sensitive node is now under 0.4 fF, and the start-up figure is 9.6 µs at tt.
 - **Trim range down 2.99 % after the coupling fix.** Evening out the trim units' coupling also lowered it by 0.06 fF a unit, so the range fell under 3 % at ss_cold while the step fell to 0.66 °C. Cf0 and Cin were made 5 % smaller, which gives 3.13 % and 0.69 °C at the worst corners.
 
+- **Drift bench without a value once the blocks were drawn.** With the extracted sensor (self-heating on) and the rotations at reltol 1e-4, Newton and gmin stepping failed, and the 10 µs transient fallback stopped with a time step too small at tt and ff_hot. The pseudo-resistor wells carry only femtoamperes, and with the outputs free gmin stepping ran into a state with both outputs at 0 V. The wells and both OTA outputs are now held at vcm while the operating point is found (`.ic`), which dynamic gmin stepping solves at every corner.
+
 ## Sequencer cosimulation
 
 - **The cosimulated sequencer never left its unknown state.** Icarus acts on a reset edge, and an rst_n held low from time zero gives none, so every flop stayed unknown. The cosimulation include ORs rst_n with a 1 ns start pulse, so the model sees rst_n high at the operating point and then a falling edge. The RTL is unchanged.
