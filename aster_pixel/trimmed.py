@@ -91,10 +91,12 @@ def fixture(root, folder):
 
 
 def rotation_analysis(root):
-    """The channel rotation's operating-point and transient lines, so both benches run one rotation alike."""
+    """The channel rotation's analysis lines (a transient, after any operating-point option), so both
+    benches run one rotation alike."""
     lines = re.findall(r"(?m)^(?:optran|tran)\s.*$", (root / ROTATION).read_text())
-    if [line.split()[0] for line in lines] != ["optran", "tran"]:
-        raise SystemExit(f"{ROTATION} holds no single optran line followed by one tran line")
+    kinds = [line.split()[0] for line in lines]
+    if kinds.count("tran") != 1 or kinds[-1] != "tran":
+        raise SystemExit(f"{ROTATION} holds no single tran line after its operating-point options")
     return lines
 
 

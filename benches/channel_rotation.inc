@@ -1,13 +1,7 @@
 * ROTATION
-* The trimmed-error bench takes its operating-point and transient lines from here.
+* The trimmed-error bench takes its transient line from here.
 .control
 save v(clk) v(hold) v(outp) v(outn) i(vdd)
-
-* OPERATING POINT
-* Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic
-* and cost about 30 s before ngspice's own transient operating point, whose 10 us then failed at ss
-* transistors, bcs passives and -20 C. A 50 us transient operating point runs at once instead.
-optran 0 0 0 100n 50u 0
 
 * Steps of up to 1 us between edges, where the filtered outputs are flat, cut a quarter of the run
 * time and moved the tt reading by 0.0005 K.
