@@ -19,11 +19,9 @@ Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_
 * the operating point at ss_cold.
 .nodeset v(sensor)=0.70 v(dump)=0.68 v(xamp.inp)=0.5 v(xamp.inn)=0.5 v(outp)=0.5 v(outn)=0.5
 
-* The pseudo-resistor wells carry only femtoamperes, so Newton never settles them, and with the outputs
-* free, gmin stepping runs into a state with both outputs at 0 V. The transient operating point therefore
-* holds the wells and both OTA outputs at vcm, and ngspice releases them at the first time point. The
-* reset level lies 0.7 to 1.2 mV above vcm, and a hold there moved the readings by under 0.4 mK.
-.ic v(xamp.xota_biasp)=0.5 v(xamp.xota_biasn)=0.5 v(aop)=0.5 v(aon)=0.5
+* As in the channel, the pseudo-resistor wells and both OTA outputs are held at the reset level while
+* the operating point is found, and released at the first time point.
+.ic v(xamp.xota_biasp)=0.5009 v(xamp.xota_biasn)=0.5009 v(aop)=0.5009 v(aon)=0.5009
 
 .control
 save v(clk) v(hold) v(outp) v(outn) v(aop) v(aon)

@@ -1,8 +1,9 @@
 # Runs outside CI
 
 Runs that CI does not repeat, with the command that made each one and whether its figures come from
-the schematic or from the extracted amp_core. Since commit a261fbf every bench that holds amp_core
-simulates its extracted netlist (capacitance only); the unit sources and the sensor stay schematic.
+schematics or from extractions. From commit a261fbf every bench that holds amp_core simulated its
+extracted netlist (capacitance only), and from commit c495c3e every bench simulates the unit sources,
+the sensor and amp_core from their extractions, with the top level from its schematic.
 
 ## One trim unit, extracted alone
 
@@ -36,6 +37,60 @@ bit 4 coupled 0.34 fF each to their input against 0.31 fF for bits 2 and 3, most
 row-end dummies. With the plate risers shielded and the dummies moved out, every bit couples 0.26
 to 0.27 fF a unit, and the steps are even.
 
+## The drawn unit sources and sensor
+
+Each block was checked alone in its own configuration before every bench took its extraction
+(commit c495c3e, 2026-12-21).
+
+`signoff sim signoff/unit_sources.toml bias_ratio --corner ss_cold`, extracted and with `--schematic`.
+The schematic by then carried the finger counts of the layout and the narrower cascode bias copy; the
+schematic before those two changes gave −6.39 ppm, with 182.6 mV across the source and 157.5 mV
+across the cascode.
+
+| Figure | Extracted | Schematic |
+|---|---|---|
+| Ratio drift against 27 °C and 1.2 V (ppm) | −5.37 | −5.56 |
+| Ratio error, absolute (ppm) | −9.17 | −9.64 |
+| Unit current (µA) | 0.9996 | 0.99959 |
+| Voltage across the unit source (mV) | 194.4 | 194.4 |
+| Voltage across the cascode (mV) | 145.6 | 145.6 |
+
+At tt and ff_hot the extracted ratio drift was 0 and −8.7 ppm. In the extraction every unit's common
+node carries 9.55 to 9.56 fF and every source drain 36.83 to 36.88 fF, so the units see one
+environment.
+
+The npn curvature after a 27 °C trim (`signoff sim signoff/aster_pixel.toml r1_ideality --corner C`,
+schematic, and `signoff run signoff/sensor.toml`, extracted), at −20 °C and 80 °C in °C:
+
+| Corner | Four Nx = 1 devices, schematic | One Nx = 4 device, schematic, before | Drawn, extracted |
+|---|---|---|---|
+| tt | +0.036 / +0.027 | +0.037 / +0.026 | +0.021 / +0.045 |
+| ss_cold | −0.123 / +0.271 | −0.122 / +0.270 | −0.138 / +0.288 |
+| ff_hot | +0.229 / −0.267 | +0.230 / −0.268 | +0.213 / −0.249 |
+
+Four Nx = 1 devices curve like one Nx = 4 device to within 0.001 °C, so Rx kept its resistance
+(606.65 kΩ, 40 stripes of 29.15 µm). The extracted cells simulate with self-heating on, which is
+most of the difference to the schematic's column at that commit, whose devices had it off.
+
+## Top-level wires
+
+The channel configuration simulates the top level from `cells/aster_pixel.spice`, which holds no wire
+capacitors, because LVS of the drawn macro refuses ideal elements. `benches/top_wires.inc` adds the
+top level's wiring instead. Each figure is the net's whole capacitance in the macro's flat extraction
+(`signoff run signoff/macro.toml --only lvs,pex`, tt, commit 49539a7) less what the extractions of the
+three blocks give the same net (`signoff extract signoff/aster_pixel.toml CELL`).
+
+| Net | Macro (fF) | unit_sources (fF) | sensor (fF) | amp_core (fF) | Top-level wires (fF) | Estimate before (fF) |
+|---|---|---|---|---|---|---|
+| sensor | 387.7 | 57.5 | 15.1 | 241.7 | 73.3 | 20 |
+| dump | 99.7 | 58.4 | 15.4 | | 25.9 | 10 |
+| ibias | 150.6 | 55.8 | | 76.8 | 18.0 | none |
+
+The sensor line is the longest top-level run (the shielded path from the unit sources up the west
+side to the sensor and on to the input capacitors), and its shields make up most of the 73 fF. With
+the figures in place the channel at tt read −0.0373 % on the configuration and −0.0371 % on the
+macro's flat extraction (reltol 1e-5, commit 49539a7).
+
 ## Resolution of one reading
 
 `signoff sim signoff/aster_pixel.toml noise --corner tt` integrates the output noise from 100 Hz to
@@ -63,6 +118,25 @@ The reading moved by 0.0002 K, against the 0.02 °C line of the error budget. Tw
 the rotations cheaper were checked the same way on one tt run: the 50 µs transient operating point,
 in place of ngspice's default sequence (Newton, gmin and source stepping, then a 10 µs transient),
 moved the reading by 0.004 K, and steps of up to 1 µs between edges moved it by 0.0005 K.
+
+With every block drawn, the channel's configuration (and the macro's) moved to `reltol=1e-4`, and
+`make reltol` now compares it with `1e-5`. The comparisons, each one `signoff sim ... -j 1` with
+`-D reltol=...`, 2026-12-21. The times are the spans of the run folders, with two to eight other
+single-thread runs beside them on the 8 cores:
+
+| Run | Netlists and operating point | reltol 1e-5 | reltol 1e-4 | Change | Time 1e-5 / 1e-4 (s) |
+|---|---|---|---|---|---|
+| channel, tt | 49539a7, 50 µs transient operating point | −0.037273 % | −0.037970 % | −0.0021 K | 70 / 38 |
+| trimmed, ff_hot, −20 °C, 1.08 V | 49539a7, as above | +0.43254 °C | +0.43022 °C | −0.0023 °C | 129 / 64 |
+| trimmed, ss_cold, 80 °C, 1.08 V | 49539a7, as above | +0.10932 °C | +0.11088 °C | +0.0016 °C | 134 / 69 |
+| channel, tt | da80708, gmin stepping with holds | −0.037381 % | −0.037915 % | −0.0016 K | 61 / 27 |
+
+Every change stays under the 0.005 K that the budget line allows. At commit da80708 the rotations
+also found their operating point by gmin stepping, with the pseudo-resistor wells and both OTA outputs
+held at vcm until the first time point, in place of the 50 µs transient operating point, which had
+failed on the macro's flat extraction at ss_cold. At reltol 1e-4 that moved the tt reading by
+0.00017 K (−0.037970 % to −0.037915 %), the ff_hot reading by 0.0001 K and the trimmed point at
+ff_hot, −20 °C and 1.08 V by +0.0007 °C (+0.43022 to +0.43088 °C).
 
 ## Crossings
 
