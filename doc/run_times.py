@@ -3,7 +3,8 @@
 Each FOLDER is a signoff output folder (build/signoff/NAME). A run is a folder that holds a
 *.log.cmd file, and its time is the span from its first written file to its last, which for a
 single-thread ngspice run on a core of its own is its CPU time. Runs under faults/NAME count for
-the fault. The checks' own seconds come from report.json; a folder without one fails.
+the fault. The checks' own seconds come from report.json, where checks that took no time are left
+out; a folder without one fails.
 """
 
 import json
@@ -32,7 +33,7 @@ def config_times(top):
     if not report.is_file():
         raise SystemExit(f"{report} is missing: the run did not finish")
     checks = {name: check["seconds"] for name, check in json.loads(report.read_text())["checks"].items()
-              if check.get("seconds") is not None}
+              if check.get("seconds")}
     benches = defaultdict(list)
     for command in top.rglob("*.log.cmd"):
         run = command.parent

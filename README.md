@@ -4,6 +4,18 @@ Aster-pixel is a temperature-sensing channel for CMOS image sensors, a hard macr
 
 One npn13G2, collector tied to base, is biased alternately by one and by four equal unit currents. Its VBE steps by (kT/q)·ln 4, about 119 µV/K, every half clock period, and the step itself chops the signal. The single unit rotates through five sources (dynamic element matching), so unit mismatch averages out over one rotation. A capacitive-feedback amplifier with a gain of 12 amplifies the step, an rppd of about 600 kΩ on each output and the ADC load behind it limit the output noise band, an output chopper demodulates the step into the column ADC, and the mean of the ten samples of one rotation, divided by 6·(k/q)·ln 4 = 716.7 µV/K, is the temperature in kelvin. A cross resistor Rx between the sensor and a matched dump npn cancels the drift of the npn's ideality with temperature. The single-BJT, ratiometric-current technique follows *Compensation for Process and Temperature Dependency in a CMOS Image Sensor* (S. Xie and A. Theuwissen, Sensors 19(4), 2019), Section 2.3.
 
+![aster_pixel layout](doc/aster_pixel_layout.png)
+
+The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (pictured by `make layout-plot`, at 6a7df77). amp_core takes the upper right, with its MIM array to the west and the OTA over the output cell to the east. The unit sources lie under it, and the sensor sits west of the input capacitors, level with amp_core's sensor pin, so that the shielded sensor line is short. The pins leave the south edge on Metal3, hold leaves the east edge on Metal4, and vdd and vss run as Metal4 straps along the south edge. Magic writes the LEF abstract, `build/layout/aster_pixel.lef`, beside the GDS; neither is committed.
+
+| Block | Bounding box (µm) | Area (µm²) | Share of the macro |
+|---|---|---|---|
+| amp_core | 374.2 × 215.2 | 80,518 | 63.8 % |
+| unit_sources | 233.6 × 65.6 | 15,324 | 12.2 % |
+| sensor | 32.1 × 49.9 | 1,601 | 1.3 % |
+| top-level wiring, straps and spacing | | 28,679 | 22.7 % |
+| aster_pixel | 432.0 × 292.0 | 126,122 | |
+
 ```
             iref          vdd                                         vcm  trim[4:0]
              |             |                                           |      |
@@ -22,38 +34,42 @@ One npn13G2, collector tied to base, is biased alternately by one and by four eq
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit be9fd91 on 2026-12-21 (22 minutes on 8 cores, verdict SIGNOFF PASS for the channel and for the drawn amp_core, with nothing on the pending list). Every bench that holds amp_core simulates its extracted netlist (capacitance only); the unit sources and the sensor are still schematics. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
+The figures below come from the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21 (10 minutes 0 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations, with nothing on the pending list). Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed error at the mid code (%) | ±3 | −0.02 | +0.57 | −0.90 |
-| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.09 to −0.01 | −0.18 to +0.16 | −0.03 to +0.49 |
+| Untrimmed error at the mid code (%) | ±3 | −0.04 | +0.55 | −0.90 |
+| Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.04 | +0.55 | −0.90 |
+| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.13 to −0.07 | −0.24 to +0.12 | −0.05 to +0.43 |
 | Mismatch samples within ±1.5 °C after their own trim, 1.08 V, −20 and 80 °C (share) | ≥ 0.9 | | 1.0 at both | |
 | Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.57 and 3.13 | 3.69 and 3.23 |
 | Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.68 | 0.67 | 0.69 |
 | Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 87.9 | 91.8 | 85.7 |
 | Common-mode phase margin, the lower of hold open and closed (°) | ≥ 55 | 67.7 | 68.9 | 66.4 |
-| Start-up after the supply ramp (µs) | ≤ 50 | 9.6 | 10.7 | 8.7 |
-| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.0 | | |
-| Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 112.6 | | |
-| Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.5 | | |
-| Residual offset after a rotation, stretch (µV) | ±20 | +0.005 | +0.07 | +0.29 |
-| Error after trim, stretch (°C) | ±0.5 | met | met | met, +0.49 at −20 °C and 1.08 V |
-| amp_core area, bounding box (µm²) | | 80,518 (374 × 215 µm) | | |
+| Start-up after the supply ramp (µs) | ≤ 50 | 9.4 | 11.1 | 8.3 |
+| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.1 | | |
+| Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 112.7 | | |
+| Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.2 | | |
+| Residual offset after a rotation, stretch (µV) | ±20 | +0.16 | +0.28 | −0.18 |
+| Error after trim, stretch (°C) | ±0.5 | met | met | met, +0.43 at −20 °C and 1.08 V |
+| npn curvature after a 27 °C trim at −20 and 80 °C, drawn sensor (°C) | our own, ±0.3 | +0.02 and +0.04 | −0.14 and +0.29 | +0.21 and −0.25 |
+| Unit ratio drift against 27 °C and 1.2 V, drawn unit sources (ppm) | our own, ±300 | 0 | −5.9 | −7.4 |
+| Sensor settling after a steering edge, to 1 µV (µs) | our own, ≤ 4 | 2.86 | 2.66 | 3.12 |
+| Macro area, bounding box (µm²) | | 126,122 (432.0 × 292.0 µm) | | |
 | Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 240 | | |
-| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.001 to +0.003 | | |
+| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.007 to −0.003 | | |
 | Sequencer setup and hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | setup 5998.0 and 5998.9, hold 0.40 and 0.11 | | |
 | Sequencer routing and antenna violations, gate-level bench failures | 0 and 0 | 0 and 0 | | |
 
-The untrimmed reading of one rotation at tt, from the clean-clone run at 645994d, whose circuits and layout are those of be9fd91:
+The untrimmed reading of one rotation at tt, from the clean-clone run at 6a7df77:
 
 ![Channel at tt](doc/channel_tt.png)
 
-The amp_core layout, drawn by `make layout` and pictured by `make layout-plot`: the MIM array to the west, the OTA over the common-mode loop, output filter and chopper to the east.
+The amp_core layout alone: the MIM array to the west, the OTA over the common-mode loop, output filter and chopper to the east.
 
 ![amp_core layout](doc/amp_core_layout.png)
 
-One channel transient at tt takes 74 s of wall-clock time on one thread with the extracted core (`signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` on an otherwise idle machine, 2026-12-21, extraction and post-processing included).
+One channel transient at tt took 32 s of wall-clock time on one thread in that run, with every core busy, and 27 s in a `signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` run at da80708 with other runs beside it (extraction and post-processing included). It was 74 s before the rotations moved to reltol 1e-4 and to an operating point by gmin stepping (`doc/runs.md`).
 
 ## Tools
 
@@ -63,14 +79,14 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 
 | Command | What it does |
 |---|---|
-| `make channel` | builds the cosimulated sequencer and the amp_core layout, installs the Python packages, runs the whole channel at the typical corner and prints its reading (`reading_k`, `error_pct`) |
-| `make test` | the same set-up, then the Python tests, `signoff run` whole on `signoff/aster_pixel.toml` and on `signoff/amp_core.toml`, and the pending list |
-| `make layout` | draws amp_core with Magic into `build/layout/amp_core.gds` (never committed) |
+| `make channel` | builds the cosimulated sequencer and the layouts, installs the Python packages, runs the whole channel at the typical corner and prints its reading (`reading_k`, `error_pct`) |
+| `make test` | the same set-up, then the Python tests, `signoff run` whole on every configuration in `signoff/` (the channel's on eight cores, the four drawn blocks' beside it on two more, one after another), their logs in order, and the pending list |
+| `make layout` | draws the unit sources, the sensor, amp_core and the whole macro with Magic into `build/layout/` (GDS, and the macro's LEF, never committed) |
 | `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners and runs its bench on the routed netlist (the `flow` bench runs it in CI) |
 | `make sweeps` | the model's sweeps against temperature, trim code and mismatch at each corner, outside CI, into `build/sweeps/` |
 | `make datasheet` | runs the benches behind the datasheet's curves and redraws them, outside CI |
-| `make layout-plot` | redraws `doc/amp_core_layout.png` from the built GDS; the plot generators in `doc/` also need the packages in `doc/requirements.txt` |
+| `make layout-plot` | redraws `doc/aster_pixel_layout.png` and `doc/amp_core_layout.png` from the built GDS; the plot generators in `doc/` also need the packages in `doc/requirements.txt` |
 
 `bash .ci/run` installs what is missing and runs `make test`; CI calls it on every landing.
 
@@ -79,16 +95,16 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | Path | Contents |
 |---|---|
 | `cells/` | one SPICE subcircuit for each block: `unit_sources`, `sensor`, `ota`, `cmfb`, `trim_bank`, `chopper`, and the parents `amp_core` and `aster_pixel`, with the macro's xschem symbol `aster_pixel.sym` |
-| `layout/` | the Magic scripts that draw amp_core (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper, and `amp_core` that joins them), with the KLayout PCell scripts they call through `pcells.tcl` |
+| `layout/` | one Magic script for each drawn cell: `unit_sources`, `sensor`, amp_core's sub-cells (`amp_caps` for the MIM array and trim switches, `ota`, `amp_output` for the common-mode loop, output filter and chopper), `amp_core` that joins them, and `aster_pixel`, the whole macro with its LEF; the helpers they share in `draw.tcl`, and the KLayout PCell scripts they call through `pcells.tcl` |
 | `crossings/` | the configuration of the runs at the corner crossings, outside CI |
 | `sweeps/` | the configuration of the model's sweeps, outside CI |
 | `flow/` | the sequencer's OpenROAD flow script, its settings, constraints and hooks |
 | `rtl/sequencer.sv` | the sequencer, with its self-checking testbench `rtl/sequencer_tb.sv` |
 | `benches/` | ngspice testbenches, one for each measurement, and the sequencer's cosimulation include and adapter |
 | `aster_pixel/` | the reading, the trim procedure, the phase-margin measurement, the trimmed-error bench, the channel model with its bench and sweeps, and the reader of the flow's reports, in Python |
-| `signoff/` | the two sign-off configurations (the channel, of kind models, and the drawn amp_core, of kind analog), the locked limits and the pending list |
+| `signoff/` | the five sign-off configurations (the channel, of kind models, and the drawn amp_core, unit sources, sensor and whole macro, of kind analog), the locked limits and the pending list |
 | `tests/` | Python tests, with their own inputs in `tests/cases/` and the planted faults in `tests/faults/` |
-| `doc/` | the design review table, the design failures met, the runs outside CI, the results table and the plot generators |
+| `doc/` | the datasheet, the design review table, the design failures met, the runs outside CI and the CI time by bench, the results table, and the generators of the plots, the results table and the time table |
 
 ## Design notes
 
@@ -99,10 +115,14 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - The trimmed-error bench runs the trim rotation and the reading rotation as two ngspice runs of one netlist and seed, because the cosimulated sequencer cannot be restarted within one ngspice session. It fails unless both runs print the same drawn threshold shift for every MOS device.
 - The noise figure is an estimate from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The same bench integrates the output spectrum from 100 Hz to 300 MHz for the resolution of one reading (ten samples averaged).
 - The model (`aster_pixel/model.py`) computes the reading from the channel's equations, with every parameter from a block run at the corner and temperature in question: the sensor step with Rx and with the currents that the unit sources give at the sensor's two voltages, the capacitance matrix of the amplifier inputs at each code, the OTA's open-loop gain, and a rotation of the amplifier alone with and without a sensor step for its droop and offset. The model bench runs those blocks and the transistor channel itself, evaluates the model at the code that the transistor trim picked, and prints the model's own pick apart, because one code step is three to four times the 0.2 °C agreement limit.
-- amp_core is drawn and simulated extracted, capacitance only, in every bench that holds it. The MIM array holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. In the array each trim unit couples about 12 % more to its input than the schematic's unit, alike for every bit, so Cf0 and Cin were sized from the extraction.
+- Every block is drawn, and every bench simulates the blocks it holds from their extraction, capacitance only. The channel's configuration simulates the top level from its schematic, with the top-level wires (73 fF on the sensor line, 26 fF on dump, 18 fF on ibias) added by `benches/top_wires.inc` from the macro's extraction, because LVS of the drawn macro refuses ideal capacitors in its schematic. The macro's own configuration runs the channel on the flat extraction of the whole layout.
+- The MIM array of amp_core holds Cin, both Cf0 banks and the trim units in one common-centroid array with a dummy ring. In the array each trim unit couples about 12 % more to its input than the schematic's unit, alike for every bit, so Cf0 and Cin were sized from the extraction.
+- The unit sources stand in one interdigitated row (a dummy, the five units alternating with the five bias-output sources, the reference, a dummy), every source the same two-finger device in the same orientation, with the cascodes in a second row, each in its own well, and each unit's steering pair and driver under its cascode. Every unit reaches the sensor and dump buses through the same Metal2 stub, and the buses run between vss shields. The schematic carries the finger counts of the layout, because two 16 µm fingers sit 39 mV lower in |VGS| than one 32 µm finger.
+- The sensor is eight of the kit's npn13G2 cells (Nx = 1), four in parallel for the sensor and four for the dump npn in common centroid, and Rx is the kit's rppd PCell folded into 40 stripes with a dummy strip on each side. sref leaves the sensor npns' emitters as its own wire and joins vss at the sensor. The extracted npns carry Nx alone, so they simulate with the kit's default self-heating, and the schematic keeps that default too.
+- In the macro the sensor net runs on Metal4 between Metal4 vss shields under a Metal5 vss cover, from the unit sources up the west side to the sensor and on to the input capacitors. Only static lines (trim, vcm) and the dump line cross under it, and no clock or steering line comes near it.
 - The transient benches solve with KLU, because the extracted core's coupling capacitors stalled Sparse 1.3. The noise bench keeps Sparse, since KLU breaks `.noise`.
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
-- Operating points: Newton, gmin stepping and source stepping all fail on the whole channel with its cosimulated logic, so the channel and trimmed-error rotations go straight to a 50 µs transient operating point, which settles to the reset state that a low rst_n asserts. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails, as it does in all four loop runs at ss_cold and ff_hot and in none at tt, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
+- Operating points: on the whole channel with its cosimulated logic, Newton fails on the pseudo-resistor wells, which carry only femtoamperes, and gmin stepping with the outputs free runs into a state with both outputs at 0 V. The channel, trimmed-error, offset and drift benches therefore hold the wells and both OTA outputs at the reset level (0.9 mV above vcm) while the operating point is found, with `.ic`, which ngspice releases at the first time point, and dynamic gmin stepping then converges at every corner. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails, as it does in all four loop runs at ss_cold and ff_hot and in none at tt, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.
 
 The datasheet, with the pins, timing, characteristics over the corners and the main curves, is [`doc/datasheet.md`](doc/datasheet.md). The model's error after trim from −20 to 80 °C against the transistor channel's, from `make sweeps` and CI:
 

@@ -37,21 +37,34 @@ The cross resistor Rx between the sensor and the dump npn cancels the drift of t
 
 ## Pins
 
-The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order.
+The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order. Positions are measured from the macro's lower-left corner along the edge named, as `make layout` draws them at 6a7df77 and the LEF abstract `build/layout/aster_pixel.lef` gives them. Every signal pin reaches the edge, and the south pins run up to their block on the same metal.
 
-| Pin | Direction | Value |
-|---|---|---|
-| vdd | supply | 1.08 to 1.32 V, analog blocks and switch drivers |
-| vss | supply | 0 V. The sensor's Kelvin return (sref) joins vss at the sensor. |
-| iref | in | 1 µA drawn from the pin by an external sink, temperature-independent |
-| vcm | in | 0.5 V from the column ADC (10 kΩ source in the testbenches) |
-| steer0 to steer4 | in | from the sequencer, CMOS levels. A high bit steers its unit to the sensor. |
-| chop | in | from the sequencer. High crosses the output pair. |
-| hold | in | from the sequencer. High closes the reset switches across both feedback banks. |
-| trim0 to trim4 | in | static trim code, trim4 is the MSB, 16 is the mid code. A high bit adds its unit to Cf and lowers the gain. |
-| outp, outn | out | to the column ADC, 1 pF to vss on each side. The mean of the demodulated difference is 716.7 µV/K (215 mV at 27 °C). |
+| Pin | Direction | Value | Layer | Edge | Position (µm) |
+|---|---|---|---|---|---|
+| vdd | supply | 1.08 to 1.32 V, analog blocks and switch drivers | Metal4 | south, strap across the whole width | y 5.0 to 7.0 |
+| vss | supply | 0 V. The sensor's Kelvin return (sref) joins vss at the sensor. | Metal4 | south, strap across the whole width | y 2.0 to 4.0 |
+| iref | in | 1 µA drawn from the pin by an external sink, temperature-independent | Metal3 | south | x 320.3 to 320.9 |
+| vcm | in | 0.5 V from the column ADC (10 kΩ source in the testbenches) | Metal3 | south | x 58.5 to 59.5 |
+| steer0 to steer4 | in | from the sequencer, CMOS levels. A high bit steers its unit to the sensor. | Metal3 | south | x 102.63 + 35 k to 103.23 + 35 k for steer k |
+| chop | in | from the sequencer. High crosses the output pair. | Metal3 | south | x 335.84 to 336.64 |
+| hold | in | from the sequencer. High closes the reset switches across both feedback banks. | Metal4 | east | y 174.9 to 175.5 |
+| trim0 to trim4 | in | static trim code, trim4 is the MSB, 16 is the mid code. A high bit adds its unit to Cf and lowers the gain. | Metal3 | south | x 62.5 + 4 k to 63.5 + 4 k for trim k |
+| outp, outn | out | to the column ADC, 1 pF to vss on each side. The mean of the demodulated difference is 716.7 µV/K (215 mV at 27 °C). | Metal3 | south | outp x 351.84 to 352.64, outn x 353.04 to 353.84 |
 
 The sequencer's own ports are clk (in, 50 kHz), rst_n (in, asynchronous, low active) and the outputs steer[4:0], chop and hold that drive the pins above.
+
+## Layout
+
+The macro is 432.0 × 292.0 µm (126,122 µm²), drawn by `make layout` at 6a7df77, with its LEF abstract beside the GDS in `build/layout/`. amp_core takes the upper right, the unit sources lie under it, and the sensor sits west of amp_core's input capacitors, level with its sensor pin. The sensor net runs on Metal4 between vss shields under a Metal5 vss cover, and no clock or steering line comes near it. Routing over the macro must keep off Metal5 and TopMetal1, which the MIM array and the covers use, and the LEF blocks every layer the macro draws.
+
+| Block | Bounding box (µm) | Area (µm²) | Share |
+|---|---|---|---|
+| amp_core | 374.2 × 215.2 | 80,518 | 63.8 % |
+| unit_sources | 233.6 × 65.6 | 15,324 | 12.2 % |
+| sensor | 32.1 × 49.9 | 1,601 | 1.3 % |
+| top-level wiring, straps and spacing | | 28,679 | 22.7 % |
+
+![aster_pixel layout](aster_pixel_layout.png)
 
 ## Operating conditions
 
@@ -79,36 +92,41 @@ Typ is the tt corner. Min and max are the extremes over the three corners below,
 
 The run column names where each figure was made:
 
-- CI is the clean-clone run of `.ci/run` at commit be9fd91 on 2026-12-21, whose whole table is in `doc/results.md`. Every figure that the earlier run at 645994d also made came out the same to the printed digit.
-- Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids.
-- DS is a `signoff sim` run made for this datasheet at commit 690c883 (one bench, one corner, `-j 1` or `-j 2`). The circuits, benches and layout of 690c883 are those of 645994d, and the tt runs of the trim, stability, channel and noise benches gave the CI figures to every printed digit.
+- CI is the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21, whose whole table is in `doc/results.md`.
+- Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids. The sweeps were made before the unit sources and the sensor were drawn, so their block runs took those two from their schematics.
+- DS is a `signoff sim` run made for this datasheet at commit 690c883 (one bench, one corner, `-j 1` or `-j 2`). Every DS figure left in the table comes from a bench that holds amp_core alone, whose layout has not changed since, and at tt the trim and noise benches of the CI run at 6a7df77 gave the figures of 690c883 to within the last printed digit.
 
-The netlist column says what was simulated. Extracted means the bench holds only amp_core, simulated from its layout extraction (capacitance only). Mixed means the extracted amp_core with the unit sources and the sensor from their schematics, which signoff labels as schematic.
+The netlist column says what was simulated. Extracted means every block that the bench holds is simulated from its layout extraction (capacitance only), with the top level from its schematic and the top-level wire estimates. Flat means the whole macro extracted from its layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | CI | mixed |
+| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.24 (ss_cold) | −0.13 to −0.07 | +0.43 (ff_hot) | °C | CI | extracted |
 | Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.19 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | Sweeps | model |
-| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.001 | | +0.003 | °C | CI | model and mixed |
+| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.007 | | −0.003 | °C | CI | model and extracted |
 | Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples (9 at −20 °C), each with its own trim | −0.34 (−20 °C) | | +0.66 (80 °C) | °C | Sweeps | model |
-| Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | mixed |
-| Error before trim | code 16, each corner at its own supply and temperature | −0.90 (ff_hot) | −0.02 | +0.57 (ss_cold) | % | CI | mixed |
-| Error before trim, in kelvin | as above, reading minus temperature | −3.16 (ff_hot) | −0.06 | +1.45 (ss_cold) | K | DS | mixed |
-| Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 95.4 (ss_cold) | 112.6 | 130.7 (ff_hot) | mK rms | CI at tt, DS at the others | mixed |
-| Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.1 (ss_cold) | 33.0 | 38.3 (ff_hot) | nV/√Hz | CI at tt, DS at the others | mixed |
+| Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | extracted |
+| Error before trim | code 16, each corner at its own supply and temperature | −0.90 (ff_hot) | −0.04 | +0.55 (ss_cold) | % | CI | extracted |
+| Error before trim, whole macro | as above, on the macro's flat extraction | −0.90 (ff_hot) | −0.04 | +0.55 (ss_cold) | % | CI | flat |
+| Error before trim, in kelvin | as above, reading minus temperature | −3.19 (ff_hot) | −0.11 | +1.39 (ss_cold) | K | CI | extracted |
+| Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 95.4 (ss_cold) | 112.7 | 130.7 (ff_hot) | mK rms | CI at tt, DS at the others | extracted |
+| Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.1 (ss_cold) | 33.1 | 38.3 (ff_hot) | nV/√Hz | CI at tt, DS at the others | extracted |
 | Conversion time | one frame of six clock periods at 50 kHz | | 120 | | µs | `rtl/sequencer.sv`, checked by the sequencer bench in CI | RTL |
-| Supply current | i(vdd) averaged from 30 to 130 µs of a frame | 119.0 (ss_cold) | 127.5 | 135.0 (ff_hot) | µA | CI at tt, DS at the others | mixed |
-| Energy per reading E | supply current × vdd × 120 µs | 15.4 (ss_cold) | 18.4 | 21.4 (ff_hot) | nJ | computed from the rows above | mixed |
-| Resolution figure of merit | E × σ², both at the same corner | 140 (ss_cold) | 233 | 365 (ff_hot) | pJ·K² | computed from the rows above | mixed |
+| Supply current | i(vdd) averaged from 30 to 130 µs of a frame | 118.7 (ss_cold) | 127.2 | 134.9 (ff_hot) | µA | CI | extracted |
+| Energy per reading E | supply current × vdd × 120 µs | 15.4 (ss_cold) | 18.3 | 21.4 (ff_hot) | nJ | computed from the rows above | extracted |
+| Resolution figure of merit | E × σ², both at the same corner | 140 (ss_cold) | 233 | 365 (ff_hot) | pJ·K² | computed from the rows above | extracted |
 | Differential phase margin | lower of hold open and closed, 1 pF ADC load | 85.7 (ff_hot) | 87.9 | 91.8 (ss_cold) | ° | CI | extracted |
 | Common-mode phase margin | as above | 66.4 (ff_hot) | 67.7 | 68.9 (ss_cold) | ° | CI | extracted |
 | Trim range up | code 0 against code 16, 27 °C and 1.2 V | 3.57 (ss_cold) | 3.63 | 3.69 (ff_hot) | % of gain | CI | extracted |
 | Trim range down | code 16 against code 31, 27 °C and 1.2 V | 3.13 (ss_cold) | 3.18 | 3.23 (ff_hot) | % of gain | CI | extracted |
 | Largest trim step | between adjacent codes, as a reading change at 27 °C | 0.668 (ss_cold) | 0.678 | 0.689 (ff_hot) | °C | CI | extracted |
 | Smallest trim step | as above | 0.627 (ss_cold) | 0.635 | 0.645 (ff_hot) | °C | DS | extracted |
-| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.7 (ff_hot) | 9.6 | 10.7 (ss_cold) | µs | CI | mixed |
-| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | +0.005 (tt) | +0.005 | +0.29 (ff_hot) | µV | CI | mixed |
-| amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI, and `make layout` at 690c883 | layout |
+| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.3 (ff_hot) | 9.4 | 11.1 (ss_cold) | µs | CI | extracted |
+| Sensor settling | to 1 µV after each steering edge, Cin to a virtual ground | 2.66 (ss_cold) | 2.86 | 3.12 (ff_hot) | µs | CI | extracted |
+| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | −0.18 (ff_hot) | +0.16 | +0.28 (ss_cold) | µV | CI | extracted |
+| Macro area | bounding box, 432.0 × 292.0 µm | | 126,122 | | µm² | CI, and `make layout` at 6a7df77 | layout |
+| amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI | layout |
+| unit_sources area | bounding box, 233.6 × 65.6 µm | | 15,324 | | µm² | CI | layout |
+| sensor area | bounding box, 32.1 × 49.9 µm | | 1,601 | | µm² | CI | layout |
 | Sequencer setup slack | 50 kHz clock, 5 % derate, slow and fast cell corners | 5997.95 (slow) | | 5998.86 (fast) | ns | CI | routed |
 | Sequencer hold slack | as above | 0.106 (fast) | | 0.402 (slow) | ns | CI | routed |
 | Sequencer routing and antenna violations | after detailed routing | | 0 | | count | CI | routed |
@@ -122,9 +140,6 @@ Notes on the table:
 - What the trim leaves is a gain error, so it grows in proportion to absolute temperature. Half of the largest step at 27 °C (0.34 °C at ff_hot) becomes about 0.41 °C at 80 °C.
 - The mismatch row has one figure only, because the specification runs mismatch at ss_cold alone.
 
-Left out, because no run is behind them:
-
-- Area of the whole macro. Only amp_core and the sequencer are laid out, while the unit sources and the sensor have no layout yet.
 
 ## Timing
 
@@ -165,21 +180,21 @@ The gain trim needs one reading at a known temperature near 27 °C:
 
 The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The code is rounded to the nearest step, so up to half a step (about 0.34 °C) is left at the trim temperature.
 
-The readings below are those of the channel bench at code 16, 27 °C and 1.2 V, with the process and passives of each corner (DS runs, mixed netlist). Run from the project root:
+The readings below are those of the trimmed-error bench's trim rotation at code 16, 27 °C and 1.2 V, with the process and passives of each corner (CI runs, extracted). Run from the project root:
 
 ```python
 from aster_pixel import trim
 
-readings = {"tt": 300.086792, "ss_cold": 302.017745, "ff_hot": 297.758865}
+readings = {"tt": 300.035949, "ss_cold": 301.964893, "ff_hot": 297.716753}
 for corner, reading_k in readings.items():
     code = trim.trim_code(reading_k, reference_k=300.15)
     print(f"{corner:8s} {reading_k:.3f} K  ->  trim code {code}")
 ```
 
 ```
-tt       300.087 K  ->  trim code 16
-ss_cold  302.018 K  ->  trim code 19
-ff_hot   297.759 K  ->  trim code 12
+tt       300.036 K  ->  trim code 16
+ss_cold  301.965 K  ->  trim code 19
+ff_hot   297.717 K  ->  trim code 12
 ```
 
 ## Curves

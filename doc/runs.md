@@ -136,7 +136,9 @@ also found their operating point by gmin stepping, with the pseudo-resistor well
 held at vcm until the first time point, in place of the 50 µs transient operating point, which had
 failed on the macro's flat extraction at ss_cold. At reltol 1e-4 that moved the tt reading by
 0.00017 K (−0.037970 % to −0.037915 %), the ff_hot reading by 0.0001 K and the trimmed point at
-ff_hot, −20 °C and 1.08 V by +0.0007 °C (+0.43022 to +0.43088 °C).
+ff_hot, −20 °C and 1.08 V by +0.0007 °C (+0.43022 to +0.43088 °C). Commit 6a7df77 holds those nodes
+at the reset level, 0.9 mV above vcm, instead of at vcm (see the CI time below), which moved the tt
+reading by a further 0.00025 K (−0.037998 % in the clean-clone run).
 
 ## Crossings
 
@@ -283,3 +285,95 @@ run took 22 minutes 21 s: 17 minutes 45 s for the channel's rows, 67 s for its t
 and about 3.5 minutes for the drawn core. Each of the model bench's three points took 155 to 172 s,
 with its block runs beside the transistor channel, and the flow took 83 s. The open-loop gain bench at
 tt took 272 s this time against 346 s before.
+
+### The whole macro drawn
+
+The split below compares the two configurations of commit ad61a91 (`signoff run` on each, one after
+another, `-j 8`, with other work on some of the cores, 2026-12-21) with the clean-clone `.ci/run` at
+commit 6a7df77 (empty HOME, 8 cores, nothing else running, 2026-12-21). Each side is the output of
+`python3 doc/run_times.py` on that run's folders under `build/signoff/`, put side by side. The time of
+a run is the span of its folder, which for a single-thread ngspice run is about its CPU time; DRC, LVS
+and extraction are the checks' own seconds. Rows without a figure before are benches or
+configurations that did not run then. The three block benches `bias_step`, `seq_chopper` and
+`seq_cosim_check` were in the channel's configuration before, but no row used them, so signoff did not
+run them.
+
+| Configuration | Bench or fault | Runs before | Time before (s) | Runs after | Time after (s) | Longest run after (s) |
+|---|---|---|---|---|---|---|
+| aster_pixel | trimmed | 38 | 4750 | 38 | 2395 | 83 |
+| aster_pixel | stability | 3 | 495 | 3 | 316 | 173 |
+| aster_pixel | bias_step |  |  | 3 | 316 | 120 |
+| aster_pixel | startup | 3 | 376 | 3 | 224 | 76 |
+| aster_pixel | model | 3 | 534 | 3 | 190 | 73 |
+| aster_pixel | drift | 3 | 287 | 3 | 161 | 56 |
+| aster_pixel | offset | 3 | 266 | 3 | 157 | 53 |
+| aster_pixel | channel | 3 | 166 | 3 | 101 | 36 |
+| aster_pixel | flow | 1 | 118 | 1 | 68 | 68 |
+| aster_pixel | fault steering_polarity | 3 | 132 | 5 | 63 | 33 |
+| aster_pixel | r7_ota_gain | 3 | 317 | 3 | 45 | 17 |
+| aster_pixel | noise | 1 | 19 | 1 | 14 | 14 |
+| aster_pixel | trim | 3 | 11 | 3 | 12 | 4 |
+| aster_pixel | seq_chopper |  |  | 3 | 10 | 4 |
+| aster_pixel | r5_pseudo_resistor | 1 | 20 | 1 | 9 | 9 |
+| aster_pixel | bias_ratio | 3 | 7 | 3 | 5 | 2 |
+| aster_pixel | fault rx_length | 4 | 2 | 5 | 4 | 3 |
+| aster_pixel | cells | 1 | 2 | 3 | 3 | 2 |
+| aster_pixel | seq_cosim_check |  |  | 3 | 2 | 1 |
+| aster_pixel | fault hold_early | 2 | 1 | 2 | 1 | 1 |
+| aster_pixel | r1_ideality | 3 | 2 | 3 | 1 | 0 |
+| aster_pixel | sequencer | 1 | 0 | 1 | 0 | 0 |
+| amp_core | stability | 3 | 350 | 3 | 420 | 199 |
+| amp_core | fault cin_top_plate | 2 | 9 | 2 | 19 | 18 |
+| amp_core | drc | 1 | 10 | 1 | 18 | 18 |
+| amp_core | cells | 1 | 2 | 1 | 2 | 2 |
+| unit_sources | bias_ratio |  |  | 3 | 18 | 8 |
+| unit_sources | drc |  |  | 1 | 18 | 18 |
+| unit_sources | cells |  |  | 1 | 2 | 2 |
+| sensor | drc |  |  | 1 | 14 | 14 |
+| sensor | r1_ideality |  |  | 3 | 11 | 5 |
+| sensor | fault rx_length |  |  | 5 | 5 | 4 |
+| sensor | cells |  |  | 1 | 1 | 1 |
+| macro | channel |  |  | 3 | 100 | 38 |
+| macro | drc |  |  | 1 | 40 | 40 |
+| macro | cells |  |  | 1 | 4 | 4 |
+| all | | | 7876 | | 4769 | |
+
+| Configuration | Check | Before (s) | After (s) |
+|---|---|---|---|
+| aster_pixel | faults | 67 | 33 |
+| aster_pixel | spec | 1060 | 550 |
+| amp_core | drc | 11 | 19 |
+| amp_core | faults | 8 | 18 |
+| amp_core | lock | 0 | 0 |
+| amp_core | lvs | 2 | 2 |
+| amp_core | pex | 2 | 2 |
+| amp_core | spec | 181 | 223 |
+| unit_sources | drc |  | 19 |
+| unit_sources | lvs |  | 2 |
+| unit_sources | pex |  | 2 |
+| unit_sources | spec |  | 12 |
+| sensor | drc |  | 14 |
+| sensor | faults |  | 4 |
+| sensor | lvs |  | 1 |
+| sensor | pex |  | 1 |
+| sensor | spec |  | 7 |
+| macro | drc |  | 41 |
+| macro | lef |  | 1 |
+| macro | lvs |  | 4 |
+| macro | pex |  | 4 |
+| macro | spec |  | 66 |
+
+The two configurations of ad61a91 took 1317 s one after another. The clean-clone `.ci/run` at
+6a7df77 took 600 s (10 minutes 0 s) in all, with the channel's configuration on eight cores (550 s of
+rows, 33 s of planted faults) and the four drawn blocks' configurations one after another on two more
+cores beside it. Its 4,769 core-seconds of runs are 61 % of the 7,876 before, although the macro's
+flat channel runs, its DRC and LVS, the block configurations and the sensor-settling bench are new.
+Three quarters of the saving is the trimmed bench, whose 38 points went from 125 to 63 s each: reltol 1e-4 halved
+every rotation, and gmin stepping with the operating-point holds replaced the 50 µs transient operating
+point. No row, corner, point or mismatch sample was dropped.
+
+An earlier clean-clone run, at commit da80708, took 604 s and failed: the model bench at tt and 80 °C
+gave no value, because the operating point of its transistor reading run (tt, 80 °C, 1.2 V) failed
+with the holds at vcm itself. Held at the reset level, 0.9 mV above vcm, the same run converged by gmin
+stepping, and commit 6a7df77 holds the channel, offset and drift benches there.
+
