@@ -5,12 +5,11 @@ source layout/unit_sources.tcl
 source layout/sensor.tcl
 
 # PLAN
-# amp_core sits at the origin. The unit sources lie under it, between its trim pins and its chop
-# pin, and the sensor lies west of its input capacitor array, level with its sensor pin. The
-# sensor net runs on Metal4 between Metal4 vss shields under a Metal5 vss cover, so no other net
-# reaches it. Static lines (trim, vcm) and the dump line cross under it; no clock or steering line
-# comes near it. Pins leave the south edge on Metal3, hold the east edge on Metal4, and the
-# supplies run as Metal4 straps along the south edge.
+# amp_core sits at the origin, the unit sources under it between its trim pins and its chop pin, and
+# the sensor west of its input capacitor array, level with its sensor pin. The sensor net runs on
+# Metal4 between Metal4 vss shields under a Metal5 vss cover. Only static lines (trim, vcm) and the
+# dump line cross under it, and no clock or steering line comes near it. Pins leave the south edge on
+# Metal3 and hold the east edge on Metal4, and the supplies run as Metal4 straps along the south edge.
 namespace eval macro {
     variable units_at {40.0 -74.8}
     variable sensor_at {-44.4 157.26}
