@@ -165,6 +165,22 @@ The npn curvature left after a 27 °C trim (r1_ideality, schematic) follows the 
 +0.23 °C at −20 °C and −0.27 °C at 80 °C with bcs, −0.12 °C and +0.27 °C with wcs, inside the
 ±0.3 °C budget line.
 
+With every block drawn, the same configuration took the extractions of the unit sources and the
+sensor too, and its run at commit 56ce78d on 2026-12-21 (reltol 1e-4, operating points by gmin
+stepping with the holds) met every row again (SIGNOFF PASS, 202 s of rows on 8 cores):
+
+| Crossing | Channel error (%) | Supply (µA) | Trim range up / down (%) | Trim step (°C) | PM diff. / CM (°) | Input level (mV) | A_OL (dB) | Unit ratio (ppm) | Chopper settling (ns) |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_hot | +0.68 | 126.6 | 3.57 / 3.13 | 0.668 | 95.5 / 70.2 | 1.35 | 103.9 | −3.7 | 66 |
+| ff_cold | −0.72 | 127.3 | 3.69 / 3.23 | 0.689 | 82.2 / 63.3 | 0.88 | 99.0 | −0.6 | 24 |
+| tt_wcs | +0.60 | 127.2 | 3.57 / 3.13 | 0.668 | 90.9 / 68.5 | 0.98 | 104.3 | 0 | 21 |
+| tt_bcs | −0.80 | 127.2 | 3.69 / 3.23 | 0.689 | 84.6 / 66.5 | 0.86 | 104.3 | 0 | 21 |
+| ss_bcs | −0.71 | 118.7 | 3.69 / 3.23 | 0.689 | 86.7 / 67.4 | 0.57 | 104.0 | −4.4 | 225 |
+| ff_wcs | +0.64 | 134.9 | 3.57 / 3.13 | 0.668 | 92.4 / 68.7 | 2.02 | 102.3 | −7.1 | 12 |
+
+The drawn sensor's curvature after a 27 °C trim follows the passive corner alone, as before: +0.21 °C
+at −20 °C and −0.25 °C at 80 °C with bcs, −0.14 °C and +0.29 °C with wcs.
+
 Earlier runs of the same configuration, kept for their failures:
 
 - Commit da5b540, schematic, before the layout: the channel and the trim bench found no operating
