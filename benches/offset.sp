@@ -22,11 +22,7 @@ Xsequencer vdd clk rst_n free0 free1 free2 free3 free4 chop hold sequencer_cosim
 Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 trim2 trim3 trim4
 + outp outn aster_pixel
 
-* OPERATING POINT
-* As in the channel, the pseudo-resistor wells and both OTA outputs are held at the reset level while
-* the operating point is found, and released at the first time point.
-.nodeset v(xdut.xamp.inp)=0.5 v(xdut.xamp.inn)=0.5 v(outp)=0.5 v(outn)=0.5
-.ic v(xdut.xamp.xota_biasp)=0.5009 v(xdut.xamp.xota_biasn)=0.5009 v(xdut.aop)=0.5009 v(xdut.aon)=0.5009
+.include channel_op.inc
 
 .control
 save v(clk) v(hold) v(outp) v(outn)
