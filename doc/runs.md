@@ -393,3 +393,8 @@ gave no value, because the operating point of its transistor reading run (tt, 80
 with the holds at vcm itself. Held at the reset level, 0.9 mV above vcm, the same run converged by gmin
 stepping, and commit 6a7df77 holds the channel, offset and drift benches there.
 
+The last clean-clone `.ci/run`, at commit cb0a623 (the channel's operating-point lines moved into one
+include, and documents), gave every figure of 6a7df77 to the printed digit in `doc/results.md`, with
+SIGNOFF PASS for all five configurations, in 741 s (12 minutes 21 s). The same runs took about a
+quarter longer than at 6a7df77 (3,024 against 2,395 s for the trimmed bench's 38 points), with nothing
+else running on the machine, so the time of one clean-clone run on this machine varies by that much.
