@@ -34,13 +34,10 @@ def config_times(top):
         raise SystemExit(f"{report} is missing: the run did not finish")
     checks = {name: check["seconds"] for name, check in json.loads(report.read_text())["checks"].items()
               if check.get("seconds")}
-    benches = defaultdict(list)
-    for command in top.rglob("*.log.cmd"):
-        run = command.parent
-        if run not in benches[owner(run, top)]:
-            benches[owner(run, top)].append(run)
-    times = {name: [run_seconds(run) for run in runs] for name, runs in benches.items()}
-    return checks, times
+    times = defaultdict(list)
+    for run in sorted({command.parent for command in top.rglob("*.log.cmd")}):
+        times[owner(run, top)].append(run_seconds(run))
+    return checks, dict(times)
 
 
 def table(folders):

@@ -18,18 +18,7 @@ proc draw::rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Via stack from x,y on metal1 up to the given metal (2 to 5)
-proc draw::stack {x y top} {
-    set pads {m1 m2 m3 m4 m5}
-    set vias {via1 via2 via3 via4}
-    for {set i 0} {$i < $top - 1} {incr i} {
-        rect [lindex $pads $i] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        rect [lindex $pads [expr {$i + 1}]] [expr {$x - 0.3}] [expr {$y - 0.3}] [expr {$x + 0.3}] [expr {$y + 0.3}]
-        rect [lindex $vias $i] [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] [expr {$y + 0.15}]
-    }
-}
-
-# Via from metal level to level + 1 (2 to 4), with square pads; a 0.3 um pad fits a 0.3 um line
+# Via from metal level to level + 1 (1 to 4), with square pads; a 0.3 um pad fits a 0.3 um line
 proc draw::via {level x y {pad 0.6}} {
     set half [expr {$pad / 2.0}]
     set cut [expr {$pad > 0.5 ? 0.15 : 0.1}]
@@ -40,6 +29,13 @@ proc draw::via {level x y {pad 0.6}} {
 
 proc draw::via3 {x y} {
     via 3 $x $y
+}
+
+# Via stack from x,y on metal1 up to the given metal (2 to 5)
+proc draw::stack {x y top} {
+    for {set level 1} {$level < $top} {incr level} {
+        via $level $x $y
+    }
 }
 
 # Vias along a wide stub, one per micron
@@ -53,7 +49,6 @@ proc draw::via3_row {x1 x2 y} {
 
 proc draw::labelled {net layer x1 y1 x2 y2 {port 1}} {
     rect $layer $x1 $y1 $x2 $y2
-    area $x1 $y1 $x2 $y2
     label $net c $layer
     if {$port} {port make}
 }
