@@ -1,4 +1,4 @@
-source layout/pcells.tcl
+source layout/draw.tcl
 
 # SIZES
 set ::caps_cin_unit 33.0   ;# Cin units, eight a side
@@ -19,7 +19,6 @@ proc caps_rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
-# Cuts are painted after all metal, so that no later metal lands on them.
 proc caps_via {cut lower upper x y {w 0.2} {h 0.2} {ex 0.05} {ey 0.05}} {
     set x1 [expr {$x - $w / 2.0}]
     set y1 [expr {$y - $h / 2.0}]
@@ -31,21 +30,13 @@ proc caps_via {cut lower upper x y {w 0.2} {h 0.2} {ex 0.05} {ey 0.05}} {
     if {$upper ne ""} {
         caps_rect $upper [expr {$x1 - $ex}] [expr {$y1 - $ey}] [expr {$x2 + $ex}] [expr {$y2 + $ey}]
     }
-    lappend ::caps_cuts [list $cut $x1 $y1 $x2 $y2]
+    draw::cut_later $cut $x1 $y1 $x2 $y2
 }
 
 # TopVia1 between Metal5 and TopMetal1, 0.62 um as Magic draws it
 proc caps_tv1 {x y} {
     caps_rect m5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
-    lappend ::caps_cuts [list via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]]
-}
-
-proc caps_paint_cuts {} {
-    foreach cut $::caps_cuts {
-        lassign $cut type x1 y1 x2 y2
-        caps_rect $type $x1 $y1 $x2 $y2
-    }
-    set ::caps_cuts {}
+    draw::cut_later via5 [expr {$x - 0.31}] [expr {$y - 0.31}] [expr {$x + 0.31}] [expr {$y + 0.31}]
 }
 
 # MIM with its via field, TopMetal1 plate and 0.6 um Metal5 surround
@@ -224,7 +215,6 @@ proc draw_amp_caps {} {
     set cin $::caps_cin_unit
     set last $::caps_cin_last
     set cf0 $::caps_cf0_unit
-    set ::caps_cuts {}
 
     caps_read_units
     load amp_caps
@@ -573,7 +563,7 @@ proc draw_amp_caps {} {
         set port_y($net) [expr {$y + 1.0}]
     }
 
-    caps_paint_cuts
+    draw::paint_cuts
 
     # PINS
     caps_pin vdd [lindex $vdd_strap 0] 0 [lindex $vdd_strap 1] 1.0

@@ -53,6 +53,25 @@ proc draw::labelled {net layer x1 y1 x2 y2 {port 1}} {
     if {$port} {port make}
 }
 
+# DEFERRED CUTS
+# Contacts and cuts are painted after all metal, so that no later metal lands on them.
+namespace eval draw {
+    variable cuts {}
+}
+
+proc draw::cut_later {layer x1 y1 x2 y2} {
+    variable cuts
+    lappend cuts [list $layer $x1 $y1 $x2 $y2]
+}
+
+proc draw::paint_cuts {} {
+    variable cuts
+    foreach cut $cuts {
+        rect {*}$cut
+    }
+    set cuts {}
+}
+
 # Port numbers in the schematic's order
 proc draw::number_ports {ports} {
     set n 1

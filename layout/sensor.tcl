@@ -10,28 +10,11 @@ namespace eval sensor {
     variable rows {{s d d s} {d s s d}}  ;# sensor and dump npns, common centroid, from the south
     variable tracks {dump -1.14 vss -0.45 sref 0.45 sensor 1.13}  ;# Metal3, from each row's emitters
     variable ports {sensor dump sref vss}
-    variable cuts {}
-    variable taps {}
 }
 
-# Contacts and cuts are painted after all metal, so that no later metal lands on them.
+# Cut at a point, painted after all metal
 proc sensor::cut {type x y} {
-    variable cuts
-    lappend cuts [list $type $x $y]
-}
-
-proc sensor::paint_cuts {} {
-    variable cuts
-    variable taps
-    foreach tap $taps {
-        draw::rect psc {*}$tap
-    }
-    set taps {}
-    foreach cut $cuts {
-        lassign $cut type x y
-        draw::rect $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    }
-    set cuts {}
+    draw::cut_later $type [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
 }
 
 # Metal2 vertical with a Metal3 via at each height
@@ -44,13 +27,12 @@ proc sensor::riser {x y1 y2 vias} {
 
 # Substrate ring 0.5 um wide over the rectangle's edges, with one row of contacts
 proc sensor::ring {x1 y1 x2 y2} {
-    variable taps
     foreach side [list [list $x1 $y1 $x2 [expr {$y1 + 0.5}]] [list $x1 [expr {$y2 - 0.5}] $x2 $y2] \
             [list $x1 $y1 [expr {$x1 + 0.5}] $y2] [list [expr {$x2 - 0.5}] $y1 $x2 $y2]] {
         lassign $side sx1 sy1 sx2 sy2
         draw::rect psd {*}$side
         draw::rect m1 {*}$side
-        lappend taps [list [expr {$sx1 + 0.17}] [expr {$sy1 + 0.17}] [expr {$sx2 - 0.17}] [expr {$sy2 - 0.17}]]
+        draw::cut_later psc [expr {$sx1 + 0.17}] [expr {$sy1 + 0.17}] [expr {$sx2 - 0.17}] [expr {$sy2 - 0.17}]
     }
 }
 
@@ -67,8 +49,6 @@ proc sensor::draw {} {
     variable rows
     variable tracks
     variable ports
-    variable cuts {}
-    variable taps {}
 
     # KIT CELLS
     # Rx and its dummy strips come from the kit's rppd PCell, the npns from the kit's npn13G2 cell,
@@ -201,7 +181,7 @@ proc sensor::draw {} {
     variable input_pin [list [expr {$width - 0.8}] [expr {$track(sensor,1) - 0.4}] $width [expr {$track(sensor,1) + 0.4}]]
     draw::labelled sref m3 [expr {$width - 0.8}] [expr {$track(sref,0) - 0.4}] $width [expr {$track(sref,0) + 0.4}]
     draw::labelled sensor m3 {*}$input_pin
-    sensor::paint_cuts
+    draw::paint_cuts
 
     draw::number_ports $ports
     select top cell
