@@ -34,7 +34,7 @@ The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21 (10 minutes 0 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations, with nothing on the pending list). Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. The last clean-clone run, at cb0a623, gave the same figures in 12 minutes 21 s.
+The figures below come from the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21 (10 minutes 0 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations, with nothing on the pending list). Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. The later clean-clone runs at cb0a623 and 4f4ca2c gave the same figures in about 12 minutes each.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|

@@ -398,3 +398,6 @@ include, and documents), gave every figure of 6a7df77 to the printed digit in `d
 SIGNOFF PASS for all five configurations, in 741 s (12 minutes 21 s). The same runs took about a
 quarter longer than at 6a7df77 (3,024 against 2,395 s for the trimmed bench's 38 points), with nothing
 else running on the machine, so the time of one clean-clone run on this machine varies by that much.
+A further clean-clone run at commit 4f4ca2c, after the layout scripts shared their via stacks and
+deferred cuts through `layout/draw.tcl` (every GDS and the LEF unchanged), gave the same figures with
+SIGNOFF PASS for all five configurations in 726 s (12 minutes 6 s).
