@@ -10,9 +10,9 @@ two rotations with the sensor's VBE falling by 70 mV between them, no reset
 Xbias vdd 0 iref ibias steer0 steer1 steer2 steer3 steer4 sensor dump unit_sources
 Xsensor sensor dump 0 0 sensor
 Vstep amp_in sensor pwl(0 0 135u 0 140u -70m)
-Xamp vdd 0 amp_in 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 amp_in 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
-Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_cosim
+Xsequencer vdd clk rst_n 0 steer0 steer1 steer2 steer3 steer4 chop hold vbe sequencer_cosim
 
 * OPERATING POINT
 * This bench runs at each corner's own temperature only, where a 0.7 V guess on the npn nodes helps

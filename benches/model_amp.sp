@@ -25,7 +25,7 @@ Vinn xamp.inn 0 dc 0.5 ac 0
 Vsensor sensor 0 dc 0.68 ac 0
 Vaop aop 0 dc 0.5 ac 0
 Vaon aon 0 dc 0.5 ac 0
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p

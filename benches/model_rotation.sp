@@ -31,7 +31,7 @@ Vup sensor_up sensor_down pulse(0 {sensor_step/2} 40u 1n 1n 9.999u 20u)
 Rsensor sensor_up sensor 13k ; the npn's small-signal resistance between its two states
 
 * AMPLIFIER AND ADC LOAD
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p

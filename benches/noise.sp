@@ -31,7 +31,7 @@ Rtrim4 high_source trim4 1k
 Xbias vdd 0 iref ibias steer0 steer1 steer2 steer3 steer4 sensor dump unit_sources
 Xsensor sensor dump 0 0 sensor
 Vsense amp_in sensor dc 0 ac 1
-Xamp vdd 0 amp_in 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 amp_in 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p

@@ -18,8 +18,8 @@ Rsteer3 steer_off_source steer3 1k
 Rsteer4 steer_off_source steer4 1k
 
 * SEQUENCER AND CHANNEL
-Xsequencer vdd clk rst_n free0 free1 free2 free3 free4 chop hold sequencer_cosim
-Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 trim2 trim3 trim4
+Xsequencer vdd clk rst_n 0 free0 free1 free2 free3 free4 chop hold vbe sequencer_cosim
+Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold vbe trim0 trim1 trim2 trim3 trim4
 + outp outn aster_pixel
 
 .include channel_op.inc

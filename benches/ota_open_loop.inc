@@ -24,7 +24,7 @@ Rtrim0 trim0 0 1k
 * amp_core. The loop-break pairs are tied and the sensor side of Cin is held at its level.
 Vsensor sensor_source 0 0.65
 Rsensor sensor_source sensor 20k
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmo cmo amp_core
 Cadcp outp 0 1p
 Cadcn outn 0 1p

@@ -30,7 +30,7 @@ Vinp xamp.inp 0 0.5
 Vinn xamp.inn 0 0.5
 Vfbn fbn 0 0.5
 Vfbp fbp 0 0.5
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon fbp fbn cmo cmc amp_core
 Cadcp outp 0 1p
 Cadcn outn 0 1p

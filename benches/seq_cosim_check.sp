@@ -9,7 +9,7 @@ Rclk clk_source clk 1k
 Vrst rst_source 0 pwl(0 0 5u 0 5.001u {vdd})
 Rrst rst_source rst_n 1k
 
-Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_cosim
+Xsequencer vdd clk rst_n vbe_mode steer0 steer1 steer2 steer3 steer4 chop hold vbe sequencer_cosim
 
 * LOADS
 * Gate loads of the steering and switch drivers, wire included.

@@ -32,7 +32,7 @@ Rtrim3 trim3 0 1k
 Rtrim2 trim2 0 1k
 Rtrim1 trim1 0 1k
 Rtrim0 trim0 0 1k
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon fbp fbn cmo cmc amp_core
 Cadcp outp 0 1p
 Cadcn outn 0 1p

@@ -18,8 +18,8 @@ Rrst rst_source rst_n 1k
 
 * SEQUENCER AND CHANNEL
 * The bridges drive the final supply level during the ramp, which only the drivers' gates see.
-Xsequencer vdd clk rst_n steer0 steer1 steer2 steer3 steer4 chop hold sequencer_cosim
-Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 trim2 trim3 trim4
+Xsequencer vdd clk rst_n 0 steer0 steer1 steer2 steer3 steer4 chop hold vbe sequencer_cosim
+Xdut vdd 0 iref vcm steer0 steer1 steer2 steer3 steer4 chop hold vbe trim0 trim1 trim2 trim3 trim4
 + outp outn aster_pixel
 
 .control

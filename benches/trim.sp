@@ -23,7 +23,7 @@ Rchop chop_source chop 1k
 
 * AMPLIFIER
 * Loop-break pairs are tied as in aster_pixel, and sref joins vss.
-Xamp vdd 0 sensor 0 vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 
 * COLUMN ADC SAMPLING CAPACITORS

@@ -3,8 +3,8 @@
 .include trim_bank.spice
 .include chopper.spice
 
-.subckt amp_core vdd vss sensor sref vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
-+ aop aon fbp fbn cmo cmc
+.subckt amp_core vdd vss sensor sref vcm ibias chop hold vbe trim0 trim1 trim2 trim3 trim4
++ outp outn aop aon fbp fbn cmo cmc
 
 * INPUT CAPACITORS
 * Eight 1.64 pF units and one 0.40 pF unit a side give 13.5 pF. That is 12 Cf(mid) plus the 2.8%
@@ -29,6 +29,18 @@ XCinn5 inn sref cap_cmim w=33u l=33u
 XCinn6 inn sref cap_cmim w=33u l=33u
 XCinn7 inn sref cap_cmim w=33u l=33u
 XCinn8 inn sref cap_cmim w=16.3u l=16.3u
+
+* VBE PATH
+* Two Cf0 units a side give Cvbe = 0.35 pF, about Cf/3, so VBE at two units swings the output
+* no further than the rotation does at 80 C. The plate on inp moves from sref to the sensor while
+* vbe is high. The plate on inn sees sref through an identical pair in both states, so both inputs
+* carry the same capacitance and the same switch charge.
+XCvbep0 inp vbep cap_cmim w=10.75u l=10.75u
+XCvbep1 inp vbep cap_cmim w=10.75u l=10.75u
+XCvben0 inn vben cap_cmim w=10.75u l=10.75u
+XCvben1 inn vben cap_cmim w=10.75u l=10.75u
+Xvbe_switchp vdd vss vbe vbep sensor sref trim_switch
+Xvbe_switchn vdd vss vbe vben sref sref trim_switch
 
 * AMPLIFIER
 Xota vdd vss ibias hold inp inn aop aon fbp fbn cmc ota
