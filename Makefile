@@ -11,7 +11,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/datasheet.mk
 
-.PHONY: all deps test pytest signoff channel reltol crossings sweeps layout layout-plot clean
+.PHONY: all deps test pytest signoff channel reltol crossings sweeps vbe-design layout layout-plot clean
 
 LAYOUTS := $(foreach cell,unit_sources sensor amp_core aster_pixel,build/layout/$(cell).gds)
 
@@ -57,6 +57,12 @@ crossings: all deps
 # The model's sweeps from block runs at each corner, outside CI. The curves go to build/sweeps/.
 sweeps: all deps
 	signoff run sweeps/sweeps.toml -j $(SWEEP_CORES)
+
+# The VBE mode's design constants from the model at tt, outside CI. The generated module is copied
+# into the sources, where it is committed.
+vbe-design: all deps
+	signoff sim sweeps/sweeps.toml vbe_design --corner tt --out build/vbe_design
+	cp build/vbe_design/vbe_design/tt/vbe_constants.py aster_pixel/vbe_constants.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 """Reading of the channel from its equations, with every parameter taken from a block run.
 
     T_read = [G(code) / G_nom] . [A beta / (1 + A beta)] . droop . n_eff(T) . T . ln r(T) / ln 4 + T_os
+
+In the VBE mode the rotation's mean V_delta = T_read . 716.7 uV/K and the VBE period's
+V_B = [A beta / (1 + A beta)] . G_vbe(code) . VBE_2 / 2 give X = V_delta / V_B, whose trimmed
+ratio mu = a X / (1 + b X) reads T = A mu + B + C mu^2.
 """
 
 import math
@@ -24,6 +28,7 @@ SCALARS = {
     "rotation_step_v": "sensor step of the amplifier's own rotation",
     "rotation_mean_v": "mean of the amplifier's own rotation with that step",
     "offset_v": "mean of the amplifier's own rotation with no step",
+    "vbe_hold_v": "sensor level with two units on it, the hold state that the VBE period samples",
 }
 
 
@@ -77,16 +82,34 @@ def effective_ratio(step_units_v, step_exact_v):
 
 # AMPLIFIER
 
-def capacitive_gain(capacitance):
+def capacitive_gain(capacitance, drive=None):
     """Differential gain (aop - aon) / sensor with an ideal OTA and a held output common mode.
 
     The inputs are at one level v and the outputs at +d/2 and -d/2, so no charge may move on either
-    input: C_in,in . v + C_in,sensor . s + (C_in,aop - C_in,aon) . d/2 = 0 for both inputs.
+    input: C_in,in . v + C_in,sensor . s + (C_in,aop - C_in,aon) . d/2 = 0 for both inputs. drive
+    replaces the sensor column by another node's coupling to the inputs.
     """
     sensor, aop, aon, inp, inn = (capacitance[:, NODES.index(node)] for node in NODES)
     system = np.column_stack([inp + inn, (aop - aon) / 2])
-    level, gain = np.linalg.solve(system, -sensor)
+    level, gain = np.linalg.solve(system, -(sensor if drive is None else drive))
     return float(gain)
+
+
+def plate_column(parameters, code):
+    """Cvbe's coupling to both inputs: the sensor column with the plate on the sensor, less without."""
+    table = parameters.get("capacitances")
+    try:
+        with_plate = np.array([float(table[code][row]["sensor_vbe"]) for row in INPUTS])
+    except (KeyError, TypeError, ValueError):
+        raise ValueError(f"the model has no sensor column with vbe high at code {code}") from None
+    if not np.all(np.isfinite(with_plate)):
+        raise ValueError(f"the sensor column with vbe high at code {code} holds a value that is not finite")
+    return with_plate - matrix(parameters, code)[:, NODES.index("sensor")]
+
+
+def vbe_gain(parameters, code):
+    """G_vbe: (aop - aon) per volt on Cvbe's plate, Cvbe / Cf with the parasitics of the drawn core."""
+    return capacitive_gain(matrix(parameters, code), plate_column(parameters, code))
 
 
 def feedback_factor(capacitance):
@@ -179,6 +202,34 @@ def own_code(parameters_at_trim):
     """The code that the trim procedure picks from the model's reading at the mid code."""
     before = reading_k(parameters_at_trim, trim.MID_CODE)
     return trim.trim_code(before, number(parameters_at_trim, "temp_c") + reading.KELVIN_OFFSET)
+
+
+# VBE MODE
+
+def delta_level_v(parameters, code):
+    """V_delta: the rotation's mean sample, as the ADC reads it with an exact reference."""
+    return reading_k(parameters, code) * reading.volts_per_kelvin()
+
+
+def vbe_level_v(parameters, code):
+    """V_B: the mean of the VBE period's two demodulated samples."""
+    capacitance = matrix(parameters, code)
+    loop = loop_term(number(parameters, "open_loop_gain_db"), feedback_factor(capacitance))
+    return loop * vbe_gain(parameters, code) * number(parameters, "vbe_hold_v") / 2
+
+
+def vbe_reading_k(parameters_at_trim, parameters, code, design):
+    """The VBE mode's reading at a code, trimmed from the model's own frame at 27 C and the mid code."""
+    reference_k = number(parameters_at_trim, "temp_c") + reading.KELVIN_OFFSET
+    weight, correction = trim.vbe_trim(delta_level_v(parameters_at_trim, trim.MID_CODE),
+                                       vbe_level_v(parameters_at_trim, trim.MID_CODE), reference_k, design)
+    return reading.ratio_temperature(delta_level_v(parameters, code), vbe_level_v(parameters, code), weight,
+                                     correction, design)
+
+
+def vbe_trimmed_error(parameters_at_trim, parameters, code, design):
+    return vbe_reading_k(parameters_at_trim, parameters, code, design) - (number(parameters, "temp_c")
+                                                                          + reading.KELVIN_OFFSET)
 
 
 # ERROR SPLIT

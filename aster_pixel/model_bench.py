@@ -71,8 +71,11 @@ class Blocks:
                   for node, half, step, value in re.findall(r"(?m)^v (sensor|dump) (\d) (\d) = (\S+)", log)}
         steps = [float(value) for value in re.findall(r"(?m)^step 1 \d = (\S+)", log)]
         exact = re.findall(r"(?m)^step exact 1 = (\S+)", log)
-        if len(levels) != 20 or len(steps) != 5 or len(exact) != 1:
-            raise SystemExit(f"the {label} run printed {len(levels)} of 20 levels and {len(steps)} of 5 steps")
+        hold = re.findall(r"(?m)^v hold = (\S+)", log)
+        if len(levels) != 20 or len(steps) != 5 or len(exact) != 1 or len(hold) != 1:
+            raise SystemExit(f"the {label} run printed {len(levels)} of 20 levels, {len(steps)} of 5 steps "
+                             f"and {len(hold)} of 1 hold level")
+        levels["hold"] = float(hold[0])
         return levels, steps, float(exact[0])
 
     def sensor_step(self, temp_c, vdd, tag):
@@ -92,11 +95,12 @@ class Blocks:
             raise SystemExit(f"the units_{tag} run printed {len(currents)} of 20 currents, or one not positive")
 
         unit_current = float(np.mean([currents[("sensor", 0, step)] for step in STEPS]))
-        _, steps, exact = self.sensor(f"sensor_{tag}", currents, unit_current, temp_c, vdd)
+        fed, steps, exact = self.sensor(f"sensor_{tag}", currents, unit_current, temp_c, vdd)
         ratio = np.mean([currents[("sensor", 1, step)] / (4 * currents[("sensor", 0, step)]) for step in STEPS])
         middle = (levels[("sensor", 0, 0)] + levels[("sensor", 1, 0)]) / 2
         return {"step_units_v": float(np.mean(steps)), "step_exact_v": exact, "unit_current_a": unit_current,
-                "ratio_error_ppm": float((ratio - 1) * 1e6), "sensor_middle_v": middle}
+                "ratio_error_ppm": float((ratio - 1) * 1e6), "sensor_middle_v": middle,
+                "vbe_hold_v": fed["hold"]}
 
     # AMPLIFIER
 
@@ -104,12 +108,19 @@ class Blocks:
         """Capacitance matrices of the amplifier inputs over a run of codes."""
         first, last = min(codes), max(codes)
         log = self.run("amp", f"amp_{tag}_{first}_{last}", {"vdd": vdd, "first_code": first, "last_code": last}, temp_c)
-        table = {}
+        table, plate = {}, {}
         for row, node, code, value in re.findall(r"(?m)^q ([pn]) v(\w+) (\d+) = (\S+)", log):
             table.setdefault(int(code), {}).setdefault(row, {})[node] = float(value)
+        for row, code, value in re.findall(r"(?m)^qvbe ([pn]) (\d+) = (\S+)", log):
+            plate.setdefault(int(code), {})[row] = float(value)
         wanted = set(range(first, last + 1))
         if set(table) != wanted or any(len(table[code][row]) != len(model.NODES) for code in table for row in table[code]):
             raise SystemExit(f"the amp_{tag} run printed an incomplete capacitance matrix for codes {first} to {last}")
+        if set(plate) != wanted or any(len(plate[code]) != len(model.INPUTS) for code in plate):
+            raise SystemExit(f"the amp_{tag} run printed an incomplete sensor column with vbe high for codes {first} to {last}")
+        for code in table:
+            for row in model.INPUTS:
+                table[code][row]["sensor_vbe"] = plate[code][row]
         return table
 
     def open_loop_gain(self, temp_c, vdd, tag):
@@ -210,6 +221,18 @@ def main():
         report(f"split_{cause}_c", share)
     report("reading_sigma_mk", model.noise_term(noise) * 1e3, 2)
     report("delta_c", error - transistors["error_c"])
+
+    # VBE MODE
+    # The constants are imported here, so that their generator can run the blocks without them.
+    from . import vbe_constants
+    vbe_error = model.vbe_trimmed_error(at_trim, at_row, code, vbe_constants)
+    report("vbe_gain", model.vbe_gain(at_row, code))
+    report("vbe_hold_v", at_row["vbe_hold_v"])
+    report("v_b_model_v", model.vbe_level_v(at_row, code))
+    report("v_b_transistor_v", transistors["v_b_v"])
+    report("vbe_transistor_error_c", transistors["vbe_error_c"])
+    report("vbe_model_error_c", vbe_error)
+    report("vbe_delta_c", vbe_error - transistors["vbe_error_c"])
 
 
 if __name__ == "__main__":

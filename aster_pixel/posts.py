@@ -1,12 +1,16 @@
 """Figures that the benches print after ngspice has run: python3 -m aster_pixel.posts BENCH."""
 
+import math
 import os
+import re
 import sys
 from pathlib import Path
 
 from . import reading, stability
 
 RAMP_END = 10e-6
+TRIM_K = 300.15
+AVERAGED_FRAMES = 8
 STARTUP_COMMON_MODE = 10e-3
 STARTUP_DIFFERENTIAL = 0.4
 LOOPS = {"pm_dm_deg": ("loop_dm_hold0.txt", "loop_dm_hold1.txt"), "pm_cm_deg": ("loop_cm_hold0.txt", "loop_cm_hold1.txt")}
@@ -82,7 +86,35 @@ def drift(folder):
     print(f"delta_c = {second - first:.6f}")
 
 
-POSTS = {"channel": channel, "stability": margins, "startup": startup, "offset": offset, "drift": drift}
+def noise(folder):
+    """Resolution of the VBE mode's reading from the deck's integrated output noise at tt.
+
+    V_delta averages the rotation's ten samples and V_B the VBE period's two, each sample carrying the
+    whole output noise, and X = V_delta / V_B carries both. The levels and the weight are the design's
+    at 27 C. A reading may also average V_B over several frames, since the die heats slowly.
+    """
+    found = re.findall(r"(?m)^output_rms_uv = (\S+)", (folder / "run.log").read_text())
+    if len(found) != 1:
+        raise SystemExit(f"the noise run printed {len(found)} integrated output noises, not one")
+    from . import vbe_constants as design
+
+    sample = float(found[0]) * 1e-6
+    print(f"vbe_frame_sigma_mk = {vbe_sigma(sample, 1, design) * 1e3:.4f}")
+    print(f"vbe_averaged_sigma_mk = {vbe_sigma(sample, AVERAGED_FRAMES, design) * 1e3:.4f}")
+
+
+def vbe_sigma(sample_rms_v, frames, design):
+    """kelvin rms of one VBE-mode reading whose V_B is the mean of this many frames."""
+    temp_k, delta, plate = min(design.DESIGN_POINTS, key=lambda point: abs(point[0] - TRIM_K))[:3]
+    ratio = delta / plate
+    mu = design.ALPHA * ratio / (1 + design.ALPHA * ratio)
+    slope = (design.SLOPE_K + 2 * design.CURVATURE_K * mu) * design.ALPHA / (1 + design.ALPHA * ratio) ** 2
+    relative = math.hypot(sample_rms_v / math.sqrt(reading.SAMPLES_PER_ROTATION) / delta,
+                          sample_rms_v / math.sqrt(reading.VBE_SAMPLES * frames) / plate)
+    return slope * ratio * relative
+
+
+POSTS = {"channel": channel, "noise": noise, "stability": margins, "startup": startup, "offset": offset, "drift": drift}
 
 
 def main(argv):

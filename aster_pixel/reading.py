@@ -13,6 +13,8 @@ CHANNEL_GAIN = CLOSED_LOOP_GAIN / 2  # the ADC sees half the peak-to-peak step a
 RATIO = 4.0  # four units against one
 SAMPLES_PER_ROTATION = 10
 SAMPLE_LEAD = 0.5e-6  # the ADC samples this long before every clock edge
+VBE_SAMPLES = 2  # one in each half of the VBE period
+REFERENCE_V = 0.6  # the ADC's nominal reference, half the nominal supply
 
 
 def volts_per_kelvin(gain=CHANNEL_GAIN):
@@ -27,6 +29,36 @@ def read_temperature(samples, gain=CHANNEL_GAIN):
     if not np.all(np.isfinite(values)):
         raise ValueError("a sample is not a finite number")
     return float(values.mean()) / volts_per_kelvin(gain)
+
+
+def vbe_level(samples):
+    """V_B: the mean of the VBE period's two demodulated samples, (Cvbe/Cf) VBE / 2."""
+    values = np.asarray(samples, dtype=float)
+    if values.shape != (VBE_SAMPLES,):
+        raise ValueError(f"a VBE period gives {VBE_SAMPLES} samples, not {values.size}")
+    if not np.all(np.isfinite(values)):
+        raise ValueError("a sample is not a finite number")
+    return float(values.mean())
+
+
+def with_reference(samples, reference_v):
+    """Samples as an ADC with the given reference reads them, in volts of the nominal reference."""
+    if not math.isfinite(reference_v) or reference_v <= 0:
+        raise ValueError(f"the ADC reference must be a positive voltage, not {reference_v!r}")
+    return np.asarray(samples, dtype=float) * REFERENCE_V / reference_v
+
+
+def ratio_temperature(v_delta, v_b, weight, correction, design):
+    """Kelvin from the VBE mode's two levels: X = V_delta / V_B, mu = a X / (1 + b X), T = A mu + B + C mu^2.
+
+    weight and correction are the trimmed a and b. The ADC's reference and Cf cancel in X.
+    """
+    for name, value in (("V_delta", v_delta), ("V_B", v_b)):
+        if not math.isfinite(value) or value <= 0:
+            raise ValueError(f"{name} must be a positive level, not {value!r}")
+    ratio = v_delta / v_b
+    mu = weight * ratio / (1 + correction * ratio)
+    return design.SLOPE_K * mu + design.OFFSET_K + design.CURVATURE_K * mu ** 2
 
 
 def error_percent(reading_k, temp_c):
@@ -44,11 +76,11 @@ def edges(time, level, threshold):
     return found
 
 
-def rotation_samples(wave, vdd, rotation=0):
-    """The ten samples of a rotation, counted from reset by the falls of hold.
+def frame_edges(wave, vdd, edges_needed, rotation=0):
+    """Sample times of the first edges_needed half periods after the release of hold, counted from reset.
 
-    The rotation starts at the rising clock edge that releases hold. Each half period ends at the
-    next clock edge, and the ADC samples outp - outn SAMPLE_LEAD before it.
+    The frame's read part starts at the rising clock edge that releases hold. Each half period ends at
+    the next clock edge, and the ADC samples outp - outn SAMPLE_LEAD before it.
     """
     for name in ("time", "clk", "hold", "outp", "outn"):
         if name not in wave:
@@ -64,12 +96,37 @@ def rotation_samples(wave, vdd, rotation=0):
     starts = [index for index, (when, sense) in enumerate(clock) if sense > 0 and when <= releases[rotation]]
     if not starts:
         raise ValueError("hold falls before any rising clock edge")
-    ends = [when for when, _ in clock[starts[-1] + 1:starts[-1] + 1 + SAMPLES_PER_ROTATION]]
-    if len(ends) < SAMPLES_PER_ROTATION:
-        raise ValueError(f"the run ends {SAMPLES_PER_ROTATION - len(ends)} clock edges before the rotation does")
-    at = np.array(ends) - SAMPLE_LEAD
+    ends = [when for when, _ in clock[starts[-1] + 1:starts[-1] + 1 + edges_needed]]
+    if len(ends) < edges_needed:
+        raise ValueError(f"the run ends {edges_needed - len(ends)} clock edges before the frame does")
+    return np.array(ends) - SAMPLE_LEAD
+
+
+def sampled(wave, at):
     difference = np.asarray(wave["outp"], dtype=float) - np.asarray(wave["outn"], dtype=float)
-    return np.interp(at, time, difference), at
+    return np.interp(at, np.asarray(wave["time"], dtype=float), difference)
+
+
+def rotation_samples(wave, vdd, rotation=0):
+    """The ten samples of the rotation that starts where hold falls, in the frame without a VBE period."""
+    at = frame_edges(wave, vdd, SAMPLES_PER_ROTATION, rotation)
+    return sampled(wave, at), at
+
+
+def vbe_frame_samples(wave, vdd, rotation=0):
+    """The VBE period's two samples and the rotation's ten, in the seven-period frame.
+
+    The VBE period starts where hold falls. vbe must be high at its first sample and low at its
+    second, or the waveform is not of that frame.
+    """
+    if "vbe" not in wave:
+        raise ValueError("the waveform has no column vbe")
+    at = frame_edges(wave, vdd, VBE_SAMPLES + SAMPLES_PER_ROTATION, rotation)
+    control = np.interp(at[:VBE_SAMPLES], np.asarray(wave["time"], dtype=float), np.asarray(wave["vbe"], dtype=float))
+    if not (control[0] > vdd / 2 > control[1]):
+        raise ValueError("vbe is not high in the first half of the period after hold and low in its second")
+    values = sampled(wave, at)
+    return values[:VBE_SAMPLES], values[VBE_SAMPLES:], at
 
 
 def read_wrdata(path):

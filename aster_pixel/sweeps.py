@@ -1,6 +1,7 @@
 """Sweeps of the model, too long for CI, from the block runs of one corner and supply.
 
-    python3 -m aster_pixel.sweeps temperature   error after trim from -20 to 80 C in 1 C steps, and against code
+    python3 -m aster_pixel.sweeps temperature   error after trim from -20 to 80 C in 1 C steps in both reading
+                                                modes, and against code
     python3 -m aster_pixel.sweeps mismatch      error after trim of one mismatch sample at the row's temperature
 
 The npn and the unit sources are simulated at every degree. The amplifier's terms (capacitive gain,
@@ -28,6 +29,13 @@ def amplifier_factor(parameters, code):
     return factor["gain"] * factor["loop"] * factor["droop"], factor["offset_k"]
 
 
+def plate_factor(parameters, code):
+    """A beta / (1 + A beta) . G_vbe, the amplifier's share of V_B."""
+    capacitance = model.matrix(parameters, code)
+    loop = model.loop_term(model.number(parameters, "open_loop_gain_db"), model.feedback_factor(capacitance))
+    return loop * model.vbe_gain(parameters, code)
+
+
 def sensor_kelvin(sensor):
     """n_eff . T . ln r / ln 4: the sensor step in kelvin at the nominal channel gain."""
     return sensor["step_units_v"] / reading.volts_per_kelvin(gain=1)
@@ -46,30 +54,39 @@ def trim_at_corner(blocks):
 
 
 def temperature():
+    from . import vbe_constants as design
+
     corner, vdd = trimmed.environment("SIGNOFF_CORNER"), float(trimmed.environment("SIGNOFF_VDD"))
     blocks = blocks_from_environment()
     at_trim, code = trim_at_corner(blocks)
     reference = trimmed.TRIM_TEMP_C + reading.KELVIN_OFFSET
     codes = [(each, model.reading_k(at_trim, each) - reference) for each in range(trim.CODES)]
+    weight, correction = trim.vbe_trim(model.delta_level_v(at_trim, trim.MID_CODE),
+                                       model.vbe_level_v(at_trim, trim.MID_CODE), reference, design)
 
-    amplifier = []
+    amplifier, plate = [], []
     for temp_c in AMPLIFIER_TEMPERATURES:
         parameters = blocks.parameters(temp_c, vdd, code, f"amplifier_{temp_c:g}")
         amplifier.append(amplifier_factor(parameters, code))
+        plate.append(plate_factor(parameters, code))
     gain_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [gain for gain, _ in amplifier], 2)
     offset_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [offset for _, offset in amplifier], 2)
+    plate_fit = np.polyfit(AMPLIFIER_TEMPERATURES, plate, 2)
 
     errors = []
     for temp_c in TEMPERATURES:
         sensor = blocks.sensor_step(float(temp_c), vdd, f"sweep_{temp_c}")
         reading_k = np.polyval(gain_fit, temp_c) * sensor_kelvin(sensor) + np.polyval(offset_fit, temp_c)
-        errors.append((temp_c, reading_k - (temp_c + reading.KELVIN_OFFSET)))
+        v_b = np.polyval(plate_fit, temp_c) * sensor["vbe_hold_v"] / 2
+        vbe_k = reading.ratio_temperature(reading_k * reading.volts_per_kelvin(), v_b, weight, correction, design)
+        true_k = temp_c + reading.KELVIN_OFFSET
+        errors.append((temp_c, reading_k - true_k, vbe_k - true_k))
 
     OUTPUT.mkdir(parents=True, exist_ok=True)
     with open(OUTPUT / f"temperature_{corner}_{vdd:g}.csv", "w", newline="") as stream:
         writer = csv.writer(stream)
-        writer.writerow(["temp_c", "error_c"])
-        writer.writerows((temp_c, f"{error:.6f}") for temp_c, error in errors)
+        writer.writerow(["temp_c", "error_c", "vbe_error_c"])
+        writer.writerows((temp_c, f"{error:.6f}", f"{vbe_error:.6f}") for temp_c, error, vbe_error in errors)
     if abs(vdd - trimmed.TRIM_VDD) < 1e-6:
         with open(OUTPUT / f"codes_{corner}.csv", "w", newline="") as stream:
             writer = csv.writer(stream)
@@ -77,9 +94,14 @@ def temperature():
             writer.writerows((each, f"{error:.6f}") for each, error in codes)
 
     worst = max(errors, key=lambda entry: abs(entry[1]))
+    worst_vbe = max(errors, key=lambda entry: abs(entry[2]))
     print(f"trim_code = {code}")
     print(f"worst_error_c = {worst[1]:.6f}")
     print(f"worst_temp_c = {worst[0]}")
+    print(f"vbe_weight = {weight:.6f}")
+    print(f"vbe_correction = {correction:.6f}")
+    print(f"worst_vbe_error_c = {worst_vbe[2]:.6f}")
+    print(f"worst_vbe_temp_c = {worst_vbe[0]}")
 
 
 def mismatch():

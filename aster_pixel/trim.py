@@ -25,3 +25,27 @@ def trim_code(reading_k, reference_k, code=MID_CODE):
     wanted = feedback_units(code) * reading_k / reference_k - BASE_UNITS
     return min(CODES - 1, max(0, round(wanted)))
 
+
+
+def vbe_trim(v_delta, v_b, reference_k, design):
+    """Weight a and correction b of the VBE mode from one frame at the mid code against a reference.
+
+    The frame's V_delta against the design's at the reference temperature scales a, which removes the
+    gain error of delta VBE. V_B's departure from the design's is VBE's process shift, which is PTAT,
+    so b subtracts it in proportion to V_delta. The frame must be read with an exact ADC reference.
+    """
+    for name, value in (("V_delta", v_delta), ("V_B", v_b), ("reference", reference_k)):
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
+            raise ValueError(f"the {name} must be a positive number, not {value!r}")
+    gain = design_level(design.DELTA_FIT, reference_k) / v_delta
+    shift = (v_b - design_level(design.VBE_FIT, reference_k)) / v_delta
+    weight = design.ALPHA * gain
+    return weight, weight - shift
+
+
+def design_level(coefficients, temp_k):
+    """A level of the design channel at tt and the mid code, from its polynomial in kelvin."""
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * temp_k + coefficient
+    return value

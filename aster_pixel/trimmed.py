@@ -1,7 +1,12 @@
-"""Trimmed-error bench: a rotation at 27 C and 1.2 V at the mid code, the trim, and a rotation
-at the row's temperature and supply with the trimmed code, on one mismatch draw.
+"""Trimmed-error bench: a frame at 27 C and 1.2 V at the mid code, the trim, and a frame at the
+row's temperature and supply with the trimmed code, on one mismatch draw.
 
-Icarus cannot be restarted inside one ngspice session, so the two rotations are two ngspice runs
+Both frames run in the VBE mode, so the same samples give the delta VBE reading, trimmed by its code,
+and the VBE mode's ratiometric reading, trimmed by its weight and correction. Each is read once with
+an exact ADC reference and once with the reference at vdd/2. `python3 -m aster_pixel.trimmed delta`
+runs the specification's six-period frame and reads delta VBE alone.
+
+Icarus cannot be restarted inside one ngspice session, so the two frames are two ngspice runs
 of the same netlist and seed. Both print every MOS instance's drawn threshold shift, and the
 bench fails unless the two draws are identical.
 """
@@ -21,6 +26,7 @@ FIXTURES = ("benches/channel_top.inc", "benches/top_wires.inc")
 ROTATION = "benches/channel_rotation.inc"
 TOP = ("xdut", "aster_pixel")
 MOS = re.compile(r"sg13_lv_[np]mos")
+PERIOD_US = 20
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)")
 
 
@@ -90,13 +96,20 @@ def fixture(root, folder):
     return linked(text.replace("$ROOT", str(root)), folder)
 
 
-def rotation_analysis(root):
+def rotation_analysis(root, vbe_mode=False):
     """The channel rotation's analysis lines (a transient, after any operating-point option), so both
-    benches run one rotation alike."""
+    benches run one rotation alike. The VBE mode's frame runs one period longer."""
     lines = re.findall(r"(?m)^(?:optran|tran)\s.*$", (root / ROTATION).read_text())
     kinds = [line.split()[0] for line in lines]
     if kinds.count("tran") != 1 or kinds[-1] != "tran":
         raise SystemExit(f"{ROTATION} holds no single tran line after its operating-point options")
+    if vbe_mode:
+        words = lines[-1].split()
+        stop = re.fullmatch(r"(\d+(?:\.\d+)?)u", words[2]) if len(words) > 2 else None
+        if not stop:
+            raise SystemExit(f"the tran line of {ROTATION} gives no stop time in microseconds")
+        words[2] = f"{float(stop[1]) + PERIOD_US:g}u"
+        lines[-1] = " ".join(words)
     return lines
 
 
@@ -115,10 +128,10 @@ def simulate(folder, name, circuit, params, temp_c, probes, analysis):
     control = [".control"]
     if temp_c is not None:
         control.append(f"option temp={temp_c}")
-    control += ["save v(clk) v(hold) v(outp) v(outn)", *analysis,
+    control += ["save v(clk) v(hold) v(vbe) v(outp) v(outn)", *analysis,
                 *(f"print {probe}" for probe in probes),
                 "set wr_singlescale", "set wr_vecnames",
-                f"wrdata {name}.txt v(clk) v(hold) v(outp) v(outn)", ".endc"]
+                f"wrdata {name}.txt v(clk) v(hold) v(vbe) v(outp) v(outn)", ".endc"]
     deck.write_text("\n".join([f"{name} rotation of the trimmed-error bench", circuit, params, *control, ".end", ""]))
     log = ngspice(folder, name)
     temps = re.findall(r"Doing analysis at TEMP = (\S+)", log)
@@ -137,36 +150,74 @@ def channel_circuit(root, folder, header, netlist):
     return circuit, probes
 
 
-def trimmed_error(root, folder, header, netlist, temp_c, vdd):
-    """Rotation at the trim conditions, the trim, and a rotation at temp_c and vdd with that code."""
-    circuit, probes = channel_circuit(root, folder, header, netlist)
-    analysis = rotation_analysis(root)
-    wave, trim_temp, trim_draw = simulate(folder, "trim", circuit, f".param vdd={TRIM_VDD} trim_code={trim.MID_CODE}",
-                                          TRIM_TEMP_C, probes, analysis)
-    before = reading.read_temperature(reading.rotation_samples(reading.read_wrdata(wave), TRIM_VDD)[0])
-    code = trim.trim_code(before, TRIM_TEMP_C + reading.KELVIN_OFFSET)
+def frame_levels(wave, vdd, vbe_mode):
+    """V_delta and V_B (None in the six-period frame) of a frame, from its samples with an exact
+    reference and with the reference at vdd/2."""
+    found = {}
+    data = reading.read_wrdata(wave)
+    if vbe_mode:
+        vbe_samples, samples, _ = reading.vbe_frame_samples(data, vdd)
+    else:
+        samples, _ = reading.rotation_samples(data, vdd)
+        vbe_samples = None
+    for reference, tag in ((reading.REFERENCE_V, ""), (vdd / 2, "_vdd2")):
+        delta = reading.with_reference(samples, reference)
+        found[f"reading{tag}_k"] = reading.read_temperature(delta)
+        found[f"v_delta{tag}"] = float(delta.mean())
+        found[f"v_b{tag}"] = None if vbe_samples is None else reading.vbe_level(reading.with_reference(vbe_samples, reference))
+    return found
 
-    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param vdd={vdd} trim_code={code}", temp_c,
-                                          probes, analysis)
+
+def trimmed_error(root, folder, header, netlist, temp_c, vdd, vbe_mode=True, design=None):
+    """Frame at the trim conditions, the trims, and a frame at temp_c and vdd with the trimmed code."""
+    circuit, probes = channel_circuit(root, folder, header, netlist)
+    analysis = rotation_analysis(root, vbe_mode)
+    mode = int(vbe_mode)
+    wave, trim_temp, trim_draw = simulate(folder, "trim", circuit,
+                                          f".param vdd={TRIM_VDD} trim_code={trim.MID_CODE} vbe_mode={mode}",
+                                          TRIM_TEMP_C, probes, analysis)
+    before = frame_levels(wave, TRIM_VDD, vbe_mode)
+    reference_k = TRIM_TEMP_C + reading.KELVIN_OFFSET
+    code = trim.trim_code(before["reading_k"], reference_k)
+
+    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param vdd={vdd} trim_code={code} vbe_mode={mode}",
+                                          temp_c, probes, analysis)
     if trim_draw != read_draw:
         raise SystemExit("the trim run and the reading run drew different mismatch")
     if abs(trim_temp - TRIM_TEMP_C) > 0.01 or abs(read_temp - temp_c) > 0.01:
         raise SystemExit(f"the runs were simulated at {trim_temp} C and {read_temp} C, not {TRIM_TEMP_C} C and {temp_c} C")
-    after = reading.read_temperature(reading.rotation_samples(reading.read_wrdata(wave), vdd)[0])
-    return {"trim_temp_c": trim_temp, "read_temp_c": read_temp, "reading_at_trim_k": before, "trim_code": code,
-            "reading_k": after, "error_c": after - (temp_c + reading.KELVIN_OFFSET)}
+    after = frame_levels(wave, vdd, vbe_mode)
+    true_k = temp_c + reading.KELVIN_OFFSET
+    found = {"trim_temp_c": trim_temp, "read_temp_c": read_temp, "reading_at_trim_k": before["reading_k"],
+             "trim_code": code, "reading_k": after["reading_k"], "error_c": after["reading_k"] - true_k,
+             "error_vdd2_c": after["reading_vdd2_k"] - true_k}
+    if vbe_mode:
+        if design is None:
+            # Imported here, so that the generator of these constants runs without them.
+            from . import vbe_constants as design
+        # The tester reads the trim frame with an exact reference, which vdd/2 equals at 1.2 V.
+        weight, correction = trim.vbe_trim(before["v_delta"], before["v_b"], reference_k, design)
+        untrimmed = reading.ratio_temperature(before["v_delta"], before["v_b"], design.ALPHA, design.ALPHA, design)
+        found.update({"v_delta_at_trim_v": before["v_delta"], "v_b_at_trim_v": before["v_b"],
+                      "vbe_untrimmed_at_trim_c": untrimmed - reference_k, "vbe_weight": weight,
+                      "vbe_correction": correction, "v_delta_v": after["v_delta"], "v_b_v": after["v_b"]})
+        for tag in ("", "_vdd2"):
+            kelvin = reading.ratio_temperature(after[f"v_delta{tag}"], after[f"v_b{tag}"], weight, correction, design)
+            found[f"vbe_error{tag}_c"] = kelvin - true_k
+    return found
 
 
 def main():
+    modes = {"vbe": True, "delta": False}
+    if len(sys.argv) > 2 or (len(sys.argv) == 2 and sys.argv[1] not in modes):
+        raise SystemExit("usage: python3 -m aster_pixel.trimmed [vbe|delta]")
+    vbe_mode = modes[sys.argv[1] if len(sys.argv) == 2 else "vbe"]
     temp_c, vdd = float(environment("SIGNOFF_TEMP")), float(environment("SIGNOFF_VDD"))
     found = trimmed_error(Path.cwd(), Path(environment("SIGNOFF_DIR")), environment("SIGNOFF_HEADER"),
-                          Path(environment("SIGNOFF_NETLIST")), temp_c, vdd)
-    print(f"trim_temp_c = {found['trim_temp_c']:g}")
-    print(f"read_temp_c = {found['read_temp_c']:g}")
-    print(f"reading_at_trim_k = {found['reading_at_trim_k']:.6f}")
-    print(f"trim_code = {found['trim_code']}")
-    print(f"reading_k = {found['reading_k']:.6f}")
-    print(f"error_c = {found['error_c']:.6f}")
+                          Path(environment("SIGNOFF_NETLIST")), temp_c, vdd, vbe_mode)
+    for name, value in found.items():
+        print(f"{name} = {value}" if isinstance(value, int) else f"{name} = {value:.6f}" if abs(value) >= 1e-3 or value == 0
+              else f"{name} = {value:.6e}")
     print(f"within_1p5c = {int(abs(found['error_c']) <= 1.5)}")
 
 

@@ -14,6 +14,8 @@ Vhold hold_source 0 0
 Rhold hold_source hold 1k
 Vchop chop_source 0 0
 Rchop chop_source chop 1k
+Vvbe vbe_source 0 0
+Rvbe vbe_source vbe 1k
 .include trim_pins.inc
 
 * FORCED NODES
@@ -25,7 +27,7 @@ Vinn xamp.inn 0 dc 0.5 ac 0
 Vsensor sensor 0 dc 0.68 ac 0
 Vaop aop 0 dc 0.5 ac 0
 Vaon aon 0 dc 0.5 ac 0
-Xamp vdd 0 sensor 0 vcm ibias chop hold 0 trim0 trim1 trim2 trim3 trim4 outp outn
+Xamp vdd 0 sensor 0 vcm ibias chop hold vbe trim0 trim1 trim2 trim3 trim4 outp outn
 + aop aon aop aon cmc cmc amp_core
 Cadc_p outp 0 1p
 Cadc_n outn 0 1p
@@ -70,6 +72,18 @@ while code <= last_code
     destroy
     alter $node acmag = 0
   end
+
+  * SENSOR COLUMN WITH CVBE'S PLATE ON THE SENSOR
+  alter vvbe dc = $&vdd_level
+  alter vsensor acmag = 1
+  ac lin 1 $&frequency $&frequency
+  let charge_p = -imag(i(vinp))/omega
+  let charge_n = -imag(i(vinn))/omega
+  echo "qvbe p $&code = $&charge_p"
+  echo "qvbe n $&code = $&charge_n"
+  destroy
+  alter vsensor acmag = 0
+  alter vvbe dc = 0
   let code = code + 1
 end
 

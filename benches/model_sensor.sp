@@ -51,6 +51,17 @@ foreach half 0 1
   echo "step exact $half = $&step"
   destroy
 end
+* HOLD STATE, TWO UNITS ON THE SENSOR
+* The VBE period samples the sensor here, since the steering keeps its hold state.
+let sensor_current = unit_current*2
+let dump_current = unit_current*3
+alter isensor dc = $&sensor_current
+alter idump dc = $&dump_current
+op
+let level = v(sensor)
+echo "v hold = $&level"
+destroy
+
 let temp_c = keep[1]
 echo "temp_c = $&temp_c"
 .endc
