@@ -16,9 +16,11 @@ set_max_fanout 8 [current_design]
 
 # PORT BUDGETS
 # The reset is asynchronous. Its release is budgeted as an input launched by the rising edge, so the
-# falling-edge registers see it half a period later.
+# falling-edge registers see it half a period later. vbe_mode is a level from outside the macro,
+# launched by the rising edge like rst_n and sampled by a rising-edge register. all_outputs holds vbe
+# with steer, chop and hold.
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max 4000 [get_ports rst_n]
-set_input_delay {*}$outside -min 0 [get_ports rst_n]
+set_input_delay {*}$outside -max 4000 [get_ports {rst_n vbe_mode}]
+set_input_delay {*}$outside -min 0 [get_ports {rst_n vbe_mode}]
 set_output_delay {*}$outside -max 4000 [all_outputs]
 set_output_delay {*}$outside -min 0 [all_outputs]

@@ -99,6 +99,8 @@ Each failure met while building the channel, with its cause and its fix.
 - **Worst slack printed as 0.0000.** `sta::worst_slack_cmd` returns seconds. The slacks are read from the `report_checks -digits 4` paths instead.
 - **269 glitch failures on the routed netlist.** The netlist updates each steer bit in its own delta cycle, so a counter on the whole vector fired several times in one time step. The sequencer bench now counts events for each bit.
 - **Array initialiser rejected.** Icarus does not take `'{default: 0}`, so the counts are cleared with `foreach`.
+- **The routed netlist never entered VBE mode (1437 failures).** The bench set vbe_mode in the same time step as the rising edge that samples it, an ordering race that the RTL won and the netlist, with its input buffer, lost. The bench now moves vbe_mode inside a half period only, never at an edge.
+- **A reset in a falling half counted three events on a steer bit in the netlist.** An asynchronous reset moves an output's rising and falling parts at once, so the XOR may glitch at the assertion; no reset of two flops can avoid it. The bench no longer counts the assertion's events: it checks the half's events before the reset and allows none after it.
 - **Zero violations could not be told from a missing report.** A clean flow leaves empty DRC and antenna reports. The violations are read from the route log's `DRT-0199` and `ANT-0002` counts, and a missing count fails.
 
 ## Datasheet
