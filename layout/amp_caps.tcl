@@ -340,10 +340,22 @@ proc draw_amp_caps {} {
     caps_rect m5 $x0 [expr {$chan(3) + 0.6}] $e0 [expr {$chan(3) + $hch - 0.6}]
     caps_rect m5 $x0 [expr {$chan(0) + 0.6}] $e0 [expr {$chan(0) + $hch - 0.6}]
 
-    # CF0 ROW
-    set cf_pitch [expr {($e0 - $x0) / 12.0}]
-    set cf_banks {p n n p p n n p p n n p}
-    for {set j 0} {$j < 12} {incr j} {
+    # CF0 AND CVBE ROW
+    # Both Cf0 banks (p on inn and fbp, n on inp and fbn) and the Cvbe pairs (P on inp and vbep,
+    # N on inn and vben) in one mirror-symmetric row of equal units at one pitch: every pair and
+    # bank has its centroid on the centre line. P sits between n units and N at the row ends beside
+    # p units, so vbep neighbours inp alone and vben inn alone. Top plates on inn rise to h0, those
+    # on inp drop to the inp line under the row.
+    set cf_banks {N p n p n P n p p n P n p n p N}
+    set cf_count [llength $cf_banks]
+    set cf_pitch [expr {($e0 - $x0) / double($cf_count)}]
+    # bottom-plate lines on Metal4: fbp and fbn under the row, vbep under them beneath the inp line,
+    # vben over the row beneath the sref channel
+    set fbp_line [list [expr {$cf_bottom - 0.41}] [expr {$cf_bottom - 0.21}]]
+    set fbn_line [list [expr {$cf_bottom - 0.83}] [expr {$cf_bottom - 0.63}]]
+    set vbep_line [list [expr {$cf_bottom - 1.35}] [expr {$cf_bottom - 1.15}]]
+    set vben_line [list [expr {$cf_top + 0.9}] [expr {$cf_top + 1.1}]]
+    for {set j 0} {$j < $cf_count} {incr j} {
         set bank [lindex $cf_banks $j]
         set xc [expr {$x0 + ($j + 0.5) * $cf_pitch}]
         set xcf($j) $xc
@@ -351,24 +363,39 @@ proc draw_amp_caps {} {
         set hs [expr {$cf0 / 2.0}]
         caps_mim [expr {$xc - $hs}] [expr {$yc - $hs}] [expr {$xc + $hs}] [expr {$yc + $hs}]
         set tx [expr {$xc - 3.5}]
-        if {$bank eq "p"} {
+        set tab($j) $tx
+        if {$bank in {p N}} {
             caps_rect m6 [expr {$xc - 2}] [expr {$cf_top - 1.0}] [expr {$xc + 2}] $tm_hi(0)
-            caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 0.46}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
-            caps_via via4 m4 "" $tx [expr {$cf_bottom - 0.31}] 0.2 0.2 0.05 0
         } else {
             caps_rect m6 [expr {$xc - 2}] $ch4_lo [expr {$xc + 2}] [expr {$cf_bottom + 1.0}]
-            caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 0.88}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
-            caps_via via4 m4 "" $tx [expr {$cf_bottom - 0.73}] 0.2 0.2 0.05 0
+        }
+        switch $bank {
+            p {
+                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 0.46}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
+                caps_via via4 m4 "" $tx [expr {$cf_bottom - 0.31}] 0.2 0.2 0.05 0
+            }
+            n {
+                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 0.88}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
+                caps_via via4 m4 "" $tx [expr {$cf_bottom - 0.73}] 0.2 0.2 0.05 0
+            }
+            P {
+                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 1.40}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
+                caps_via via4 m4 "" $tx [expr {$cf_bottom - 1.25}] 0.2 0.2 0.05 0
+            }
+            N {
+                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_top - 0.5}] [expr {$tx + 0.5}] [expr {$cf_top + 0.3}]
+                caps_via via4 m4 "" $tx [expr {$cf_top + 0.1}] 0.2 0.2 0.05 0.05
+                caps_rect m4 [expr {$tx - 0.15}] [expr {$cf_top - 0.05}] [expr {$tx + 0.15}] [lindex $vben_line 1]
+            }
         }
     }
+    set cf_last [expr {$cf_count - 1}]
 
     # fbp and fbn lines on Metal4, dropped to their Metal3 buses east of the trim array
     # both lines stay clear of the inp line below them
-    set fbp_line [list [expr {$cf_bottom - 0.41}] [expr {$cf_bottom - 0.21}]]
-    set fbn_line [list [expr {$cf_bottom - 0.83}] [expr {$cf_bottom - 0.63}]]
-    caps_rect m4 [expr {$xcf(0) - 3.65}] [lindex $fbp_line 0] [expr {$xcf(11) - 3.35}] [lindex $fbp_line 1]
-    caps_rect m4 [expr {$xcf(1) - 3.65}] [lindex $fbn_line 0] [expr {$xcf(10) - 3.35}] [lindex $fbn_line 1]
-    set drop_n [expr {$xcf(10) - 3.5}]
+    caps_rect m4 [expr {$xcf(1) - 3.65}] [lindex $fbp_line 0] [expr {$xcf(14) - 3.35}] [lindex $fbp_line 1]
+    caps_rect m4 [expr {$xcf(2) - 3.65}] [lindex $fbn_line 0] [expr {$xcf(13) - 3.35}] [lindex $fbn_line 1]
+    set drop_n [expr {$xcf(13) - 3.5}]
     set drop_p [expr {$drop_n + 0.6}]
     caps_rect m4 [expr {$drop_n - 0.1}] [expr {$bus_y($fb_bus(n)) - 0.15}] [expr {$drop_n + 0.1}] [lindex $fbn_line 1]
     caps_rect m4 [expr {$drop_p - 0.1}] [expr {$bus_y($fb_bus(p)) - 0.15}] [expr {$drop_p + 0.1}] [lindex $fbp_line 1]
@@ -488,8 +515,11 @@ proc draw_amp_caps {} {
     caps_rect m6 [expr {$rx1 - 2.42}] [expr {$ring_s1 - 2.42}] [expr {$rx1 - 0.42}] [expr {$ring_y1 - 0.42}]
 
     # SWITCH ROW
+    # The two Cvbe plate switches stand west of the ten trim switches, under the array's west
+    # strip, where the sensor, sref and vben lines come down.
     set sw_pitch 16.0
-    set sw_x0 [expr {$xmid - 5 * $sw_pitch}]
+    set vbe_x0 [expr {$xmid - 6 * $sw_pitch}]
+    set sw_x0 [expr {$vbe_x0 + 2 * $sw_pitch}]
     set sw_y0 6.0
     set order {{p 0} {p 1} {p 2} {p 3} {p 4} {n 4} {n 3} {n 2} {n 1} {n 0}}
     set south_y {vcm 2.0 trim0 2.7 trim1 3.4 trim2 4.1 trim3 4.8 trim4 5.5}
@@ -501,13 +531,71 @@ proc draw_amp_caps {} {
     }
     set sw_x1 [expr {$sw_x0 + 10 * $sw_pitch}]
 
+    # CVBE PLATE SWITCHES
+    # vben's pair moves its plate between sref and sref, vbep's between sref and the sensor while
+    # vbe is high. bit on the vbe track, the vcm terminals on a sref track under the row; fb and
+    # plate rise into the ring's south side, where sensor, sref and vben run on Metal4 under the
+    # vss ring from the west strip (sensor lowest, vben highest) and vbep comes straight down.
+    set vbe_y 6.2
+    set sref_y 6.9
+    set lev(sensor) 18.0
+    set lev(sref) 19.4
+    set lev(vben) 20.8
+    set vben_sw $vbe_x0
+    set vbep_sw [expr {$vbe_x0 + $sw_pitch}]
+    caps_switch swvben $vben_sw $sw_y0 $vbe_y $sref_y $lev(sref) $lev(vben)
+    caps_switch swvbep $vbep_sw $sw_y0 $vbe_y $sref_y $lev(sensor) $lev(sensor)
+    # terminal columns as caps_switch draws them
+    foreach {net x} [list vben_fb [expr {$vben_sw + 10.75}] vben_plate [expr {$vben_sw + 12.25}] \
+            vben_vcm [expr {$vben_sw + 14.75}] vbep_fb [expr {$vbep_sw + 10.75}] \
+            vbep_plate [expr {$vbep_sw + 12.25}] vbep_vcm [expr {$vbep_sw + 14.75}] \
+            vben_bit [expr {$vben_sw + 1.1}] vbep_bit [expr {$vbep_sw + 1.1}]] {
+        set term($net) $x
+    }
+    foreach {net y} [list vben_fb $lev(sref) vben_plate $lev(vben) vbep_fb $lev(sensor) vbep_plate $lev(sensor)] {
+        caps_via via3 m3 m4 $term($net) $y 0.2 0.2 0.2 0.2
+    }
+    caps_rect m3 [expr {$term(vben_bit) - 0.25}] [expr {$vbe_y - 0.15}] [expr {$term(vbep_bit) + 0.25}] [expr {$vbe_y + 0.15}]
+    caps_rect m3 [expr {$term(vben_vcm) - 0.15}] [expr {$sref_y - 0.15}] [expr {$term(vbep_vcm) + 0.15}] [expr {$sref_y + 0.15}]
+
+    # west strip: Metal4 under the ring, sensor from its pin, sref from its stub, vben from its line
+    set strip_x(sensor) 1.35
+    set strip_x(sref) 2.35
+    set strip_x(vben) 3.65
+    set strip_top(sensor) [expr {$tm_mid(3) + 0.2}]
+    set strip_top(sref) [expr {$tm_mid(0) + 0.2}]
+    set strip_top(vben) [lindex $vben_line 1]
+    # sref leaves the sref track up a Metal3 riser between the two switches
+    set sref_riser [expr {$vben_sw + 15.36}]
+    set strip_end(sensor) $term(vbep_fb)
+    set strip_end(sref) $sref_riser
+    set strip_end(vben) $term(vben_plate)
+    foreach net {sensor sref vben} {
+        set x $strip_x($net)
+        set y $lev($net)
+        caps_rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$x + 0.15}] $strip_top($net)
+        caps_rect m4 [expr {$x - 0.15}] [expr {$y - 0.15}] [expr {$strip_end($net) + 0.15}] [expr {$y + 0.15}]
+    }
+    caps_rect m3 [expr {$sref_riser - 0.15}] [expr {$sref_y - 0.15}] [expr {$sref_riser + 0.15}] [expr {$lev(sref) + 0.15}]
+    caps_via via3 m3 m4 $sref_riser $lev(sref) 0.2 0.2 0.2 0.2
+    # vben along the top of the row to the west strip, vbep along its line to its drop
+    caps_rect m4 [expr {$strip_x(vben) - 0.15}] [lindex $vben_line 0] [expr {$tab($cf_last) + 0.15}] [lindex $vben_line 1]
+    set vbep_tabs {}
+    for {set j 0} {$j < $cf_count} {incr j} {
+        if {[lindex $cf_banks $j] eq "P"} {lappend vbep_tabs $tab($j)}
+    }
+    set xd $term(vbep_plate)
+    set vbep_east [expr {[tcl::mathfunc::max {*}$vbep_tabs] + 0.15}]
+    caps_rect m4 [expr {$xd - 0.1}] [lindex $vbep_line 0] $vbep_east [lindex $vbep_line 1]
+    caps_rect m4 [expr {$xd - 0.1}] $lev(sensor) [expr {$xd + 0.1}] [lindex $vbep_line 1]
+
     # supply rails of the switch row, out to the straps at the two ends
     set vss_rail [list [expr {$sw_y0 + 0.3}] [expr {$sw_y0 + 0.96}]]
     set vdd_rail [list [expr {$sw_y0 + 9.04}] [expr {$sw_y0 + 9.7}]]
     set vss_strap [list 1.5 4.5]
     set vdd_strap [list [expr {$width - 4.5}] [expr {$width - 1.5}]]
     caps_rect m1 [lindex $vss_strap 0] [lindex $vss_rail 0] $sw_x1 [lindex $vss_rail 1]
-    caps_rect m1 $sw_x0 [lindex $vdd_rail 0] [lindex $vdd_strap 1] [lindex $vdd_rail 1]
+    caps_rect m1 $vbe_x0 [lindex $vdd_rail 0] [lindex $vdd_strap 1] [lindex $vdd_rail 1]
     caps_rect m3 [lindex $vss_strap 0] 0 [lindex $vss_strap 1] [expr {$ring_y0 + 0.9}]
     caps_rect m3 [lindex $vdd_strap 0] 0 [lindex $vdd_strap 1] [lindex $vdd_rail 1]
     set yss [expr {[lindex $vss_rail 0] + 0.33}]
@@ -527,7 +615,10 @@ proc draw_amp_caps {} {
     caps_via via4 "" "" 2.9 [expr {$ring_y0 + 0.5}]
 
     # SOUTH BUSES AND PINS
-    set pin_x {vcm 9.0 trim0 13.0 trim1 17.0 trim2 21.0 trim3 25.0 trim4 29.0}
+    set pin_x {vcm 9.0 trim0 13.0 trim1 17.0 trim2 21.0 trim3 25.0 trim4 29.0 vbe 33.0}
+    caps_rect m2 32.9 0.4 33.1 [expr {$vbe_y + 0.25}]
+    caps_via via2 m2 m3 33.0 $vbe_y
+    caps_via via2 m2 m3 33.0 0.5
     foreach {net y} $south_y {
         caps_rect m3 8.0 [expr {$y - 0.15}] [expr {$sw_x1 + 0.5}] [expr {$y + 0.15}]
         set x [dict get $pin_x $net]
@@ -542,12 +633,19 @@ proc draw_amp_caps {} {
         caps_rect m3 [expr {$sw_x0 - 1.0}] [expr {$bus_y($i) - 0.15}] $x2 [expr {$bus_y($i) + 0.15}]
     }
 
-    # sensor and sref reach the west edge on Metal4
+    # sensor and sref reach the west edge on Metal4; sref's stub starts on Metal3, under the
+    # sensor line of the west strip
     foreach {h net} {3 sensor 0 sref} {
         set y $tm_mid($h)
-        caps_rect m4 0.3 [expr {$y - 0.2}] [expr {$x0 + 0.85}] [expr {$y + 0.2}]
+        set x_m4 [expr {$net eq "sref" ? $strip_x(sref) - 0.3 : 0.3}]
+        caps_rect m4 $x_m4 [expr {$y - 0.2}] [expr {$x0 + 0.85}] [expr {$y + 0.2}]
         caps_via via4 "" "" [expr {$x0 + 0.6}] $y
-        caps_via via3 "" "" 0.6 $y
+        if {$net eq "sref"} {
+            caps_rect m3 0.3 [expr {$y - 0.2}] [expr {$strip_x(sref) + 0.25}] [expr {$y + 0.2}]
+            caps_via via3 "" "" $strip_x(sref) $y
+        } else {
+            caps_via via3 "" "" 0.6 $y
+        }
         set port_y($net) $y
     }
 

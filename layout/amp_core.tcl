@@ -23,7 +23,7 @@ array set ::core_track_width {
 array set ::core_lane_y {vcm -1.6 vdd -3.4 vss -5.6}
 array set ::core_lane_width {vcm 0.6 vdd 1.6 vss 1.6}
 
-set ::core_ports {vdd vss sensor sref vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn
+set ::core_ports {vdd vss sensor sref vcm ibias chop hold vbe trim0 trim1 trim2 trim3 trim4 outp outn
     aop aon fbp fbn cmo cmc}
 
 proc draw_amp_core {} {
@@ -35,7 +35,7 @@ proc draw_amp_core {} {
     draw_ota
     draw_amp_output
 
-    foreach net {vdd vss sensor sref inp inn fbp fbn vcm trim0 trim1 trim2 trim3 trim4} {
+    foreach net {vdd vss sensor sref inp inn fbp fbn vcm vbe trim0 trim1 trim2 trim3 trim4} {
         set caps($net) [draw::pin amp_caps $net]
     }
     foreach net {inp inn fbp fbn outp outn cmc ibias hold vdd vss} {

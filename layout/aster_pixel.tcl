@@ -23,7 +23,7 @@ namespace eval macro {
     variable dump_y -70.0          ;# dump line, Metal2, clear of the sensor band
     variable sref_x -6.3
     variable ibias_x 378.5
-    variable ports {vdd vss iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 trim2 trim3 trim4 outp outn}
+    variable ports {vdd vss iref vcm steer0 steer1 steer2 steer3 steer4 chop hold vbe trim0 trim1 trim2 trim3 trim4 outp outn}
 }
 
 # SHIELDED SENSOR LINE
@@ -96,7 +96,7 @@ proc macro::draw {} {
     draw_amp_core
     draw_unit_sources
     draw_sensor
-    foreach net {vdd vss sensor sref vcm ibias chop hold trim0 trim1 trim2 trim3 trim4 outp outn aop aon fbp fbn cmo cmc} {
+    foreach net {vdd vss sensor sref vcm ibias chop hold vbe trim0 trim1 trim2 trim3 trim4 outp outn aop aon fbp fbn cmo cmc} {
         set amp($net) [draw::pin amp_core $net]
     }
     foreach net {vdd vss iref ibias steer0 steer1 steer2 steer3 steer4 sensor dump} {
@@ -253,12 +253,12 @@ proc macro::draw {} {
     }
 
     # PINS
-    # South edge: unit sources' steering and iref, amp_core's trim, vcm, chop and outputs.
+    # South edge: unit sources' steering and iref, amp_core's trim, vbe, vcm, chop and outputs.
     foreach net {steer0 steer1 steer2 steer3 steer4 iref} {
         lassign [to_south $units($net) $ux $uy] x1 x2
         draw::labelled $net m3 $x1 $south $x2 [expr {$south + 0.8}]
     }
-    foreach net {trim0 trim1 trim2 trim3 trim4 chop outp outn} {
+    foreach net {trim0 trim1 trim2 trim3 trim4 vbe chop outp outn} {
         lassign [to_south $amp($net) 0 0] x1 x2
         draw::labelled $net m3 $x1 $south $x2 [expr {$south + 0.8}]
     }
@@ -282,7 +282,7 @@ proc macro::draw {} {
         port $port class inout
         port $port use $use
     }
-    foreach port {iref vcm steer0 steer1 steer2 steer3 steer4 chop hold trim0 trim1 trim2 trim3 trim4} {
+    foreach port {iref vcm steer0 steer1 steer2 steer3 steer4 chop hold vbe trim0 trim1 trim2 trim3 trim4} {
         port $port class input
         port $port use signal
     }
