@@ -11,7 +11,7 @@ include layout/layout.mk
 include flow/flow.mk
 include doc/datasheet.mk
 
-.PHONY: all deps test pytest signoff channel reltol crossings sweeps layout layout-plot clean
+.PHONY: all deps test pytest signoff channel reltol crossings sweeps layout layout-plot antenna clean
 
 LAYOUTS := $(foreach cell,unit_sources sensor amp_core aster_pixel,build/layout/$(cell).gds)
 
@@ -40,7 +40,7 @@ signoff: all deps
 	for config in $(CONFIGS); do cat build/logs/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
 
-test: pytest signoff
+test: pytest antenna signoff
 
 channel: all deps
 	signoff sim $(CONFIG) channel --corner tt --out build/channel

@@ -60,4 +60,14 @@ XRfiltn aon aonf vss rppd w=0.5u l=55u b=19
 * OUTPUT CHOPPER
 Xchopper vdd vss chop aopf aonf outp outn chopper
 
+* ANTENNA DIODES
+* The control inputs reach only gates inside the macro, so each has the kit's smallest dantenna at its pin.
+XDtrim0 vss trim0 dantenna w=0.45u l=0.45u
+XDtrim1 vss trim1 dantenna w=0.45u l=0.45u
+XDtrim2 vss trim2 dantenna w=0.45u l=0.45u
+XDtrim3 vss trim3 dantenna w=0.45u l=0.45u
+XDtrim4 vss trim4 dantenna w=0.45u l=0.45u
+XDchop vss chop dantenna w=0.45u l=0.45u
+XDhold vss hold dantenna w=0.45u l=0.45u
+
 .ends amp_core

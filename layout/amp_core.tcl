@@ -144,6 +144,17 @@ proc draw_amp_core {} {
         draw::labelled $net m4 $x [expr {$y - $half}] [expr {$x + 0.6}] [expr {$y + $half}]
     }
 
+    # ANTENNA DIODES
+    # trim0 to trim4, chop and hold reach only gates, so each gets the kit's diode at its pin: the
+    # bottom pins under their stubs, hold under its track at the east edge.
+    foreach net {trim0 trim1 trim2 trim3 trim4} {
+        lassign $caps($net) x1 - x2 -
+        draw::antenna_diode $net [expr {($x1 + $x2) / 2.0}] $core_lane_y(vdd)
+    }
+    lassign $out(chop) x1 - x2 -
+    draw::antenna_diode chop [expr {$east_x + ($x1 + $x2) / 2.0}] $core_lane_y(vdd)
+    draw::antenna_diode hold [expr {$edge - 2.7}] $core_track_y(hold) 4
+
     # SENSOR SIDE
     foreach net {sensor sref} {
         lassign $caps($net) x1 y1 x2 y2

@@ -324,3 +324,32 @@ proc draw::diode {g} {
     rect m1 [expr {min($outer, $inner)}] [expr {$y - [dict get $g gate] - 0.08}] \
         [expr {max($outer, $inner)}] [expr {$y - [dict get $g strip] + 0.1}]
 }
+
+# ANTENNA DIODES
+# The kit's dantenna at its smallest size (0.45 x 0.45 um), in its own substrate ring, centred at
+# x, y and named for its net, with the cathode carried up to the given metal by stacked vias. Its
+# 0.20 um2 of diffusion is above the 0.16 um2 at which the antenna deck counts a diode on a net.
+namespace eval draw {
+    variable diode {}
+}
+
+proc draw::antenna_diode {net x y {top 3}} {
+    variable diode
+    if {$diode eq ""} {
+        box values -200 -200 -200 -200
+        magic::gencell sg13g2::dantenna generated w 0.45 l 0.45
+        set definition [instance list celldef generated]
+        select cell generated
+        delete
+        getcell $definition child 0 0 parent 0 0
+        lassign [box values] x1 y1 x2 y2
+        set diode [list $definition [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]]
+        delete
+    }
+    lassign $diode definition cx cy
+    getcell $definition child ${cx}um ${cy}um parent [snap $x]um [snap $y]um
+    identify antenna_$net
+    for {set level 2} {$level < $top} {incr level} {
+        via $level $x $y
+    }
+}

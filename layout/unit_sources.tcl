@@ -266,6 +266,11 @@ proc unit::draw_steering {index xp} {
     set x [dict get $n1 x]
     draw::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [dict get $low steer]
     draw::labelled steer$index m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.8
+
+    # steer reaches only gates, so the kit's diode sits west of the driver on the steer track
+    set x [expr {$x - 3.0}]
+    draw::reach [list $group steer] [dict get $low steer] $x
+    draw::antenna_diode steer$index $x [dict get $low steer]
 }
 
 # CASCODE BIAS

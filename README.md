@@ -80,8 +80,9 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | Command | What it does |
 |---|---|
 | `make channel` | builds the cosimulated sequencer and the layouts, installs the Python packages, runs the whole channel at the typical corner and prints its reading (`reading_k`, `error_pct`) |
-| `make test` | the same set-up, then the Python tests, `signoff run` whole on every configuration in `signoff/` (the channel's on eight cores, the four drawn blocks' beside it on two more, one after another), their logs in order, and the pending list |
+| `make test` | the same set-up, then the Python tests, `make antenna`, `signoff run` whole on every configuration in `signoff/` (the channel's on eight cores, the four drawn blocks' beside it on two more, one after another), their logs in order, and the pending list |
 | `make layout` | draws the unit sources, the sensor, amp_core and the whole macro with Magic into `build/layout/` (GDS, and the macro's LEF, never committed) |
+| `make antenna` | runs the kit's antenna deck on one thread on each drawn cell alone and on the macro, each into its own folder under `build/antenna/`, and fails on any violation or on a missing or unreadable report (`make test` runs it) |
 | `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners and runs its bench on the routed netlist (the `flow` bench runs it in CI) |
 | `make sweeps` | the model's sweeps against temperature, trim code and mismatch at each corner, outside CI, into `build/sweeps/` |
