@@ -73,6 +73,20 @@ proc macro::riser {x y_from y_to} {
     }
 }
 
+# FILL BLOCK
+# The chip's metal fill keeps out of a block's bounding box under fillblock, the kit's NoMetFiller
+# (160/0), which every metal filler of the kit honours. Fill would couple unevenly into the MIM
+# plates and break the even surroundings of the matched sources and npns. Activ.nofill and
+# GatPoly.nofill are not drawn: Magic reads them onto its active and poly planes, and the
+# extraction then loses the devices under them.
+proc macro::block_fill {cell x y} {
+    load $cell -silent
+    select top cell
+    lassign [box values] x1 y1 x2 y2
+    load aster_pixel -silent
+    draw::rect fillblock [expr {$x + $x1}] [expr {$y + $y1}] [expr {$x + $x2}] [expr {$y + $y2}]
+}
+
 proc draw_aster_pixel {} {
     macro::draw
 }
@@ -113,6 +127,11 @@ proc macro::draw {} {
     draw::place aster_pixel unit_sources $ux $uy
     draw::place aster_pixel sensor $sx $sy
     load aster_pixel -silent
+
+    # The MIM array is amp_caps, at amp_core's origin.
+    block_fill amp_caps 0 0
+    block_fill unit_sources $ux $uy
+    block_fill sensor $sx $sy
 
     # SENSOR TO THE INPUT CAPACITORS
     # The sensor's east pin is level with amp_core's sensor pin. Cover and shields stop short of
