@@ -66,6 +66,37 @@ The macro is 432.0 × 292.0 µm (126,122 µm²), drawn by `make layout` at 6a7df
 
 ![aster_pixel layout](aster_pixel_layout.png)
 
+### Antenna and fill
+
+Every control input reaches only gates inside the macro, so each one carries the kit's antenna diode (dantenna, 0.45 × 0.45 µm, 0.2025 µm² of n+ diffusion to the substrate) in the block that owns its gates. The LEF abstract gives each input pin its gate and diffusion area.
+
+| Pins | Diode | ANTENNAGATEAREA (µm²) | ANTENNADIFFAREA (µm²) |
+|---|---|---|---|
+| steer0 to steer4 | in unit_sources, west of each unit's driver | 0.195 | 0.2025 |
+| chop | in amp_core, under the pin's stub | 0.195 | 0.2025 |
+| hold | in amp_core, under its track at the east edge | 0.117 | 0.2025 |
+| trim0 to trim4 | in amp_core, under each pin's stub south of the MIM array | 0.234 | 0.2025 |
+| iref, vcm | none, both reach diffusion in the macro | 2840 and 8.0 | 19.2 and 5.1 |
+
+`make antenna` runs the kit's antenna deck (`run_drc.py --antenna_only`, one thread) on unit_sources, sensor, amp_core and the macro, each on its own, and fails on any violation or on a missing report. `make test` runs it, because signoff runs no antenna rules on an analog block. Without the diodes the deck finds 24 gates over Ant.b on the macro (cumulative ratios of 377 to 675 against 200, Metal3 to TopMetal2), 22 of them already in amp_core alone. With them every cell and the macro are clean.
+
+The macro is drawn without fill, and the chip's fill must bring every layer to the kit's density. Metal fill is blocked by the kit's NoMetFiller layer (160/0), which the top cell carries over the bounding boxes of the three blocks below, 58,504 µm² or 46 % of the macro. Fill there would couple unevenly into Cin and Cf and break the matched surroundings of the unit sources and the npns. Metal fill may enter everywhere else, over the OTA, the output cell and the top-level wiring, and it must make up for the blocked area in every density window that holds the macro.
+
+| Metal fill blocked over | x (µm) | y (µm) |
+|---|---|---|
+| the MIM array with its trim switch row (amp_caps) | 50.00 to 288.64 | 84.00 to 258.24 |
+| unit_sources | 90.00 to 323.60 | 9.20 to 74.80 |
+| sensor | 5.91 to 38.00 | 241.26 to 291.08 |
+
+Positions are measured from the macro's lower-left corner, as in the pin table. Activ and GatPoly fill may enter the whole macro, and the kit's fillers keep it from the devices by their own spacing rules (AFil.c to AFil.e, GFil.d and GFil.e). The kit's Activ.nofill and GatPoly.nofill layers are not drawn, because Magic reads them onto its active and poly planes, and the macro's extraction then loses the devices under them.
+
+The kit's density deck on the macro alone (`run_drc.py --path=build/layout/aster_pixel.gds --topcell=aster_pixel --density_only --density_thr=1 --mp=1`, at cbb4d31) gives the figures below. They are the same with and without NoMetFiller, which the deck does not count. Every layer is under its minimum, as expected before the chip's fill.
+
+| Layer | Activ | GatPoly | Metal1 to Metal4 | Metal5 | TopMetal1 | TopMetal2 |
+|---|---|---|---|---|---|---|
+| Density on the macro (%) | 8.36 | 7.20 | 1.89, 1.58, 3.20 and 4.10 | 28.08 | 23.62 | 0.00 |
+| Kit's range (%) | 35 to 55 | at least 15 | 35 to 60 | 35 to 60 | 25 to 70 | 25 to 70 |
+
 ## Operating conditions
 
 | Parameter | Min | Typ | Max | Unit |
