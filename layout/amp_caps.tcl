@@ -353,7 +353,7 @@ proc draw_amp_caps {} {
     # vben over the row beneath the sref channel
     set fbp_line [list [expr {$cf_bottom - 0.41}] [expr {$cf_bottom - 0.21}]]
     set fbn_line [list [expr {$cf_bottom - 0.83}] [expr {$cf_bottom - 0.63}]]
-    set vbep_line [list [expr {$cf_bottom - 1.35}] [expr {$cf_bottom - 1.15}]]
+    set vbep_line [list [expr {$cf_bottom - 2.35}] [expr {$cf_bottom - 2.15}]]
     set vben_line [list [expr {$cf_top + 0.9}] [expr {$cf_top + 1.1}]]
     for {set j 0} {$j < $cf_count} {incr j} {
         set bank [lindex $cf_banks $j]
@@ -379,8 +379,8 @@ proc draw_amp_caps {} {
                 caps_via via4 m4 "" $tx [expr {$cf_bottom - 0.73}] 0.2 0.2 0.05 0
             }
             P {
-                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 1.40}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
-                caps_via via4 m4 "" $tx [expr {$cf_bottom - 1.25}] 0.2 0.2 0.05 0
+                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_bottom - 2.40}] [expr {$tx + 0.5}] [expr {$cf_bottom + 0.5}]
+                caps_via via4 m4 "" $tx [expr {$cf_bottom - 2.25}] 0.2 0.2 0.05 0
             }
             N {
                 caps_rect m5 [expr {$tx - 0.5}] [expr {$cf_top - 0.5}] [expr {$tx + 0.5}] [expr {$cf_top + 0.3}]
