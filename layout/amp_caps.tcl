@@ -251,15 +251,7 @@ proc draw_amp_caps {} {
         set yr($k) [expr {$cin_bottom + $k * ($plate + $hch)}]
     }
     set cin_top [expr {$yr(2) + $plate}]
-    # the upper Cf0 row mirrors the lower one about Cin's centroid, with its inn line over it
-    set cf2_bottom [expr {$cin_top + $hch}]
-    set cf2_top [expr {$cf2_bottom + $cfplate}]
-    set ch5_lo [expr {$cf2_top + 1.275}]
-    set ch5_hi [expr {$cf2_top + 2.915}]
-    # an inp line over it faces the ring as h3 did, so the inputs keep their balance
-    set ch6_lo [expr {$ch5_hi + 1.64}]
-    set ch6_hi [expr {$ch6_lo + 1.64}]
-    set ring_y1 [expr {$ch6_hi + 4.22}]
+    set ring_y1 [expr {$cin_top + $hch + 0.6 + $ring}]
 
     # channel h0 sits under Cin row 0, h3 over row 2
     set chan(0) $cf_top
@@ -348,15 +340,13 @@ proc draw_amp_caps {} {
     caps_rect m5 $x0 [expr {$chan(3) + 0.6}] $e0 [expr {$chan(3) + $hch - 0.6}]
     caps_rect m5 $x0 [expr {$chan(0) + 0.6}] $e0 [expr {$chan(0) + $hch - 0.6}]
 
-    # CF0 AND CVBE ROWS
-    # Half of each Cf0 bank (p on inn and fbp, n on inp and fbn) and both Cvbe pairs (P on inp and
-    # vbep, N on inn and vben) in the row under Cin; the other half of each bank in the row over Cin,
-    # which is the lower row turned about Cin's centroid, with a vss Metal5 patch in each Cvbe slot.
-    # So both banks have their centroid on Cin's, and each Cvbe pair on the centre line. Every slot
-    # of both rows has one pitch. P sits between n units and N at the row ends beside p units, so
-    # vbep neighbours inp alone and vben inn alone. In the lower row top plates on inn rise to h0,
-    # those on inp drop to the inp line under the row.
-    set cf_banks {N p n n P P n p p N}
+    # CF0 AND CVBE ROW
+    # Both Cf0 banks (p on inn and fbp, n on inp and fbn) and the Cvbe pairs (P on inp and vbep,
+    # N on inn and vben) in one mirror-symmetric row of equal units at one pitch: every pair and
+    # bank has its centroid on the centre line. P sits between n units and N at the row ends beside
+    # p units, so vbep neighbours inp alone and vben inn alone. Top plates on inn rise to h0, those
+    # on inp drop to the inp line under the row.
+    set cf_banks {N p n p n P n p p n P n p n p N}
     set cf_count [llength $cf_banks]
     set cf_pitch [expr {($e0 - $x0) / double($cf_count)}]
     # bottom-plate lines on Metal4: fbp and fbn under the row, vbep under them beneath the inp line,
@@ -403,71 +393,14 @@ proc draw_amp_caps {} {
 
     # fbp and fbn lines on Metal4, dropped to their Metal3 buses east of the trim array
     # both lines stay clear of the inp line below them
-    set drop_n [expr {$xcf(8) - 1.5}]
+    caps_rect m4 [expr {$xcf(1) - 3.65}] [lindex $fbp_line 0] [expr {$xcf(14) - 3.35}] [lindex $fbp_line 1]
+    caps_rect m4 [expr {$xcf(2) - 3.65}] [lindex $fbn_line 0] [expr {$xcf(13) - 3.35}] [lindex $fbn_line 1]
+    set drop_n [expr {$xcf(13) - 3.5}]
     set drop_p [expr {$drop_n + 0.6}]
-    caps_rect m4 [expr {$xcf(1) - 3.65}] [lindex $fbp_line 0] [expr {$drop_p + 0.1}] [lindex $fbp_line 1]
-    caps_rect m4 [expr {$xcf(2) - 3.65}] [lindex $fbn_line 0] [expr {$drop_n + 0.15}] [lindex $fbn_line 1]
     caps_rect m4 [expr {$drop_n - 0.1}] [expr {$bus_y($fb_bus(n)) - 0.15}] [expr {$drop_n + 0.1}] [lindex $fbn_line 1]
     caps_rect m4 [expr {$drop_p - 0.1}] [expr {$bus_y($fb_bus(p)) - 0.15}] [expr {$drop_p + 0.1}] [lindex $fbp_line 1]
     caps_via via3 "" "" $drop_n $bus_y($fb_bus(n))
     caps_via via3 "" "" $drop_p $bus_y($fb_bus(p))
-
-    # Upper row: units on inp drop to h3, units on inn rise to the inn line over the row, and the
-    # bottom-plate tabs reach fbp and fbn lines between the row and that line. The vss patches
-    # reach the ring on Metal5.
-    set cf2_banks {}
-    foreach bank [lreverse $cf_banks] {
-        lappend cf2_banks [expr {$bank in {P N} ? "D" : $bank}]
-    }
-    # fbp nearest the inn line over the row, as fbn is nearest the inp line under the lower row
-    set fbn2_line [list [expr {$cf2_top + 0.21}] [expr {$cf2_top + 0.41}]]
-    set fbp2_line [list [expr {$cf2_top + 0.63}] [expr {$cf2_top + 0.83}]]
-    set ring_inner [expr {$ring_y1 - $ring}]
-    for {set j 0} {$j < $cf_count} {incr j} {
-        set bank [lindex $cf2_banks $j]
-        set xc [expr {$x0 + ($j + 0.5) * $cf_pitch}]
-        set yc [expr {$cf2_bottom + $cfplate / 2.0}]
-        set hs [expr {$cf0 / 2.0}]
-        set tx [expr {$xc - 3.5}]
-        set tab2($j) $tx
-        switch $bank {
-            D {
-                caps_rect m5 [expr {$xc - $cfplate / 2.0}] $cf2_bottom [expr {$xc + $cfplate / 2.0}] $cf2_top
-                caps_rect m5 [expr {$xc - 0.5}] [expr {$cf2_top - 0.5}] [expr {$xc + 0.5}] [expr {$ring_inner + 0.5}]
-            }
-            p {
-                caps_mim [expr {$xc - $hs}] [expr {$yc - $hs}] [expr {$xc + $hs}] [expr {$yc + $hs}]
-                caps_rect m6 [expr {$xc - 2}] [expr {$cf2_top - 1.0}] [expr {$xc + 2}] $ch5_hi
-                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf2_top - 0.5}] [expr {$tx + 0.5}] [expr {$cf2_top + 0.88}]
-                caps_via via4 m4 "" $tx [expr {$cf2_top + 0.73}] 0.2 0.2 0.05 0
-            }
-            n {
-                caps_mim [expr {$xc - $hs}] [expr {$yc - $hs}] [expr {$xc + $hs}] [expr {$yc + $hs}]
-                caps_rect m6 [expr {$xc - 2}] $tm_lo(3) [expr {$xc + 2}] [expr {$cf2_bottom + 1.0}]
-                caps_rect m5 [expr {$tx - 0.5}] [expr {$cf2_top - 0.5}] [expr {$tx + 0.5}] [expr {$cf2_top + 0.46}]
-                caps_via via4 m4 "" $tx [expr {$cf2_top + 0.31}] 0.2 0.2 0.05 0
-            }
-        }
-    }
-
-    # The upper fbp and fbn lines run east and come down the east strip on Metal3 under the ring,
-    # fbn to its bus, fbp over it on Metal4 to its own.
-    set east_fbp [expr {$width - 2.8}]
-    set east_fbn [expr {$width - 2.0}]
-    set first_p2 [lsearch $cf2_banks p]
-    set first_n2 [lsearch $cf2_banks n]
-    caps_rect m4 [expr {$tab2($first_p2) - 0.15}] [lindex $fbp2_line 0] [expr {$east_fbp + 0.15}] [lindex $fbp2_line 1]
-    caps_rect m4 [expr {$tab2($first_n2) - 0.15}] [lindex $fbn2_line 0] [expr {$east_fbn + 0.15}] [lindex $fbn2_line 1]
-    set y_fbp2 [expr {([lindex $fbp2_line 0] + [lindex $fbp2_line 1]) / 2.0}]
-    set y_fbn2 [expr {([lindex $fbn2_line 0] + [lindex $fbn2_line 1]) / 2.0}]
-    caps_rect m3 [expr {$east_fbn - 0.15}] [expr {$bus_y($fb_bus(n)) - 0.15}] [expr {$east_fbn + 0.15}] [expr {$y_fbn2 + 0.15}]
-    caps_via via3 "" "" $east_fbn $y_fbn2
-    set jump [expr {$bus_y($fb_bus(n)) + 0.9}]
-    caps_rect m3 [expr {$east_fbp - 0.15}] [expr {$jump - 0.15}] [expr {$east_fbp + 0.15}] [expr {$y_fbp2 + 0.15}]
-    caps_via via3 "" "" $east_fbp $y_fbp2
-    caps_rect m4 [expr {$east_fbp - 0.15}] [expr {$bus_y($fb_bus(p)) - 0.15}] [expr {$east_fbp + 0.15}] [expr {$jump + 0.15}]
-    caps_via via3 "" "" $east_fbp $jump
-    caps_via via3 "" "" $east_fbp $bus_y($fb_bus(p))
 
     # TRIM ARRAY
     # Rows p, n, n, p from the top; each row's TopMetal1 bar is the 1.64 um strap
@@ -530,14 +463,11 @@ proc draw_amp_caps {} {
     # INP AND INN LINES
     set west [expr {$x0 + 0.7}]
     set trim_west [expr {$xmid - 9.5 * $tpx - 3.2}]
-    # the inn line over the upper row starts at its first unit's strap
-    set ch5_west [expr {$x0 + ([lsearch $cf2_banks p] + 0.5) * $cf_pitch - 2.0}]
     set inn_lines [list [list $west $tm_lo(0) $tm_hi(0)] [list $west $tm_lo(2) $tm_hi(2)] \
-        [list $ch5_west $ch5_lo $ch5_hi] \
         [list $trim_west [expr {$yt(0) - 0.82}] [expr {$yt(0) + 0.82}]] \
         [list $trim_west [expr {$yt(3) - 0.82}] [expr {$yt(3) + 0.82}]]]
     set inp_lines [list [list $west $tm_lo(1) $tm_hi(1)] [list $west $tm_lo(3) $tm_hi(3)] \
-        [list $west $ch4_lo $ch4_hi] [list $ch5_west $ch6_lo $ch6_hi] \
+        [list $west $ch4_lo $ch4_hi] \
         [list $trim_west [expr {$yt(1) - 0.82}] [expr {$yt(1) + 0.82}]] \
         [list $trim_west [expr {$yt(2) - 0.82}] [expr {$yt(2) + 0.82}]]]
     foreach line $inp_lines {
@@ -554,8 +484,8 @@ proc draw_amp_caps {} {
         caps_tv1 [expr {$xb0 + 0.31}] $y
         caps_tv1 [expr {$xb0 + 6.71}] $y
     }
-    caps_rect m6 [lindex $inp_spine 0] [expr {$yt(2) - 0.82}] [lindex $inp_spine 1] $ch6_hi
-    caps_rect m6 [lindex $inn_spine 0] [expr {$yt(3) - 0.82}] [lindex $inn_spine 1] $ch5_hi
+    caps_rect m6 [lindex $inp_spine 0] [expr {$yt(2) - 0.82}] [lindex $inp_spine 1] $tm_hi(3)
+    caps_rect m6 [lindex $inn_spine 0] [expr {$yt(3) - 0.82}] [lindex $inn_spine 1] $tm_hi(2)
 
     # DUMMY RING
     set rx0 0.5
