@@ -62,6 +62,8 @@ Each failure met while building the channel, with its cause and its fix.
 - **sref and the input shields floating in the macro.** The Kelvin stub joined sref to the shields of the run to the input capacitors, but those shields reached no other vss, so LVS found sref apart from vss. A Metal5 strap now joins them to the cover of the run from the unit sources.
 - **Top-level wire estimates in the drawn macro's schematic.** LVS of the macro refuses the ideal capacitors that stood for the top-level wires in `cells/aster_pixel.spice`. The estimates moved to the benches that simulate the top level from its schematic (`benches/top_wires.inc`), with figures from the macro's extraction.
 - **Sub-cell scripts quitting Magic.** A sub-cell script that tested its own file name to decide on a standalone build also matched when amp_core sourced it. Each now builds alone only when the script that Magic runs named it as the top cell.
+- **vbep coupled 17 fF to fbn.** The first Metal4 line joining the two vbep plates ran 0.32 µm beside the fbn line under the Cf0 row for 100 µm. It now runs 0.9 µm lower, under the inp line, which leaves 5.3 fF, with vbep to inn at 0.5 fF.
+- **Upper Cf0 row (review E1) reverted.** Half of each Cf0 bank went to a row over Cin, the lower row turned about Cin's centroid. Its inn line first ran bare over the substrate and 1.8 µm from the vss ring, so inn carried 47 fF more than inp and gain_mid at tt rose from 12.348 to 12.375: the trim bench drives the sensor side alone, and with the input common mode free the gain is about (Cin/Cf)·2/(1 + Ct,p/Ct,n). An inp line between that inn line and the ring brought inn to within 1.6 fF of inp and gain_mid to 12.341 (12.345 before Cvbe), and DRC, LVS, the layout fault and the trim rows passed (9765730). But on that netlist the stability bench found no operating point at ss_cold with hold closed: Newton, gmin and source stepping and its 4 ms pseudo-transient all failed, the last on a singular matrix at the output filter rppd's internal node, every time; the array with Cvbe in the Cf0 row converges there through the pseudo-transient. The fix belongs in the bench's operating point, so the array went back to one Cf0 row under Cin (02c0f31).
 
 ## Extracted simulation
 

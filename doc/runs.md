@@ -37,6 +37,32 @@ bit 4 coupled 0.34 fF each to their input against 0.31 fF for bits 2 and 3, most
 row-end dummies. With the plate risers shielded and the dummies moved out, every bit couples 0.26
 to 0.27 fF a unit, and the steps are even.
 
+## The array with Cvbe
+
+The four Cvbe units were drawn into the Cf0 row (commit c361ccd). Each figure is from `signoff sim
+signoff/aster_pixel.toml trim --corner C` on the extracted core, at 27 °C and 1.2 V, on 2026-12-21;
+the row before Cvbe is the layout at b68a5ad. The last rows are an array with half of each Cf0 bank in
+a row over Cin (review E1, commit 9765730), reverted at 02c0f31 because the stability bench found no
+operating point with it at ss_cold with hold closed (`doc/failures.md`).
+
+| Array | Corner | Range up (%) | Range down (%) | Largest step (°C) | Gain at code 16 |
+|---|---|---|---|---|---|
+| before Cvbe, b68a5ad | tt | 3.6253 | 3.1758 | 0.6776 | 12.345 |
+| Cvbe in the Cf0 row, c361ccd | tt | 3.6265 | 3.1768 | 0.6778 | 12.348 |
+| | ss_cold | 3.5751 | 3.1348 | 0.6683 | 12.368 |
+| | ff_hot | 3.6887 | 3.2276 | 0.6894 | 12.323 |
+| Cf0 over and under Cin, 9765730 (reverted) | tt | 3.6232 | 3.1742 | 0.6772 | 12.341 |
+| | ss_cold | 3.5722 | 3.1324 | 0.6678 | 12.362 |
+| | ff_hot | 3.6850 | 3.2246 | 0.6887 | 12.316 |
+
+From `build/extracted/amp_core.spice` (`signoff extract signoff/aster_pixel.toml amp_core`, c361ccd),
+with the MIM units at the model's 1.5 fF/µm² and 40 aF/µm and every extracted coupling added, at code
+16: Cf is 1094.8 fF a side, Cvbe is C(inp, vbep) − C(inn, vbep) = 354.2 − 0.5 = 353.7 fF, so
+Cvbe/Cf = 0.3231 and Cin/Cvbe = 38.32. Beyond its two plates vbep carries 26.8 fF (10.2 to vss, 5.3
+to fbn, 4.1 more to inp, 2.4 to sref, 1.1 to fbp, 1.0 to its switch's gates, 0.7 to the sensor, 0.5
+to inn), and vben 51.1 fF (23.8 to vss, 18.6 to sref along the sref channel, 2.3 more to inn, 1.8 to
+fbp, 1.2 to fbn, 0.5 to inp).
+
 ## The drawn unit sources and sensor
 
 Each block was checked alone in its own configuration before every bench took its extraction
