@@ -62,7 +62,7 @@ sweeps: all deps
 # into the sources, where it is committed.
 vbe-design: all deps
 	signoff sim sweeps/sweeps.toml vbe_design --corner tt --out build/vbe_design
-	cp build/vbe_design/vbe_design/tt/vbe_constants.py aster_pixel/vbe_constants.py
+	cp build/vbe_design/spec/vbe_design/tt/vbe_constants.py aster_pixel/vbe_constants.py
 
 clean:
 	rm -rf build

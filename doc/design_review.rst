@@ -4,8 +4,9 @@ Design review
 The plan was reviewed twice before design work, each time from the requirements and the plan
 alone. Each finding below is a failing case worked from the plan's own figures, with the fix that
 the design carries and the test or run that covers it. R1 to R8 come from the first review, S1 to
-S4 from the second, D1 to D6 from the review of the layout plan, and E1 to E3 from the review of
-the drawn core and of the plan past the specification. Severity is high where the channel would
+S4 from the second, D1 to D6 from the review of the layout plan, E1 to E3 from the review of
+the drawn core and of the plan past the specification, and E4 to E6 and F1 to F3 from the review of
+the drawn macro and of the VBE path. Severity is high where the channel would
 miss a binding row, medium where it would eat a budget line, low otherwise.
 
 .. list-table::
@@ -158,9 +159,12 @@ miss a binding row, medium where it would eat a budget line, low otherwise.
        half a pitch off the trim array's centre. A linear MIM gradient then changes Cin/Cf, which
        the trim removes but which eats the downward trim range (3.13 % against 3 %).
      - low
-     - Cf0 and the trim units placed symmetric about Cin's centroid when the MIM array is redrawn
-       to add Cvbe for the VBE path. Until then the array stands as drawn, and this row is open.
-     - Rows ``trim_range_up`` and ``trim_range_down`` on the redrawn array.
+     - Open. The array redrawn for Cvbe keeps Cf0 (now with the four Cvbe units, mirror-symmetric)
+       in one row under Cin. An array with half of each Cf0 bank over Cin passed DRC, LVS and the
+       trim rows, but the stability bench found no operating point on it at ss_cold with hold
+       closed, so it was reverted (``doc/failures.md``). The trim units stay below Cin.
+     - Rows ``trim_range_up`` and ``trim_range_down`` on the array with Cvbe; listed open in
+       ``signoff/pending``.
    * - E2
      - The clean-clone CI took 34 minutes on 8 cores: the trimmed bench's 38 points held about
        two thirds of the CPU time, and the configurations ran one after another while a quarter of
@@ -180,3 +184,53 @@ miss a binding row, medium where it would eat a budget line, low otherwise.
        vcm (``.ic``, released at the first time point), and dynamic gmin stepping converges at
        every corner. The readings moved by under 1 mK against a 50 µs transient operating point.
      - Row ``vbe_step_between_rotations``, whose runs no longer note the transient fallback.
+   * - E4
+     - 24 gates reached only from the macro's input pins fail the kit's antenna rule Ant.b
+       (cumulative Metal3 to TopMetal2 ratios of 377 to 675 against 200): 20 in the trim switch
+       row, 2 at the OTA's hold driver and 2 at the chopper driver. The LEF gave those pins gate
+       area and no diffusion.
+     - high
+     - The kit's antenna diode at every control input (steer, chop, hold, vbe, trim) in the block
+       that owns its gates, in layout and schematic, so LVS and the simulations carry it.
+     - ``make antenna`` in CI (the kit's deck on every drawn cell and the macro, failing on any
+       violation), the LEF's ANTENNADIFFAREA on each input pin, and the ``signoff/pending`` row
+       that says why signoff does not run it.
+   * - E5
+     - The datasheet's accuracy curves came from model sweeps made before the unit sources and
+       the sensor were drawn.
+     - medium
+     - The sweeps take every block from its extraction and cover both reading modes.
+     - The sweep rows of the datasheet, naming their run in ``doc/runs.md``.
+   * - E6
+     - The macro stated no fill policy, and the kit's density deck fails on it alone on every
+       layer, as expected before the chip's fill.
+     - low
+     - The top cell blocks metal fill (the kit's NoMetFiller) over the MIM array, the unit sources
+       and the sensor, and the datasheet states where fill may go.
+     - The datasheet's section on antenna and fill, with the density deck's figures.
+   * - F1
+     - VBE's process spread is a PTAT shift of VBE (about +7.9 mV at 27 °C at wcs), not a gain
+       error of X = V_Δ/V_B, so a trim of the reading's weight alone leaves −0.79 °C at 80 °C at
+       wcs and +0.62 °C at bcs.
+     - high
+     - The VBE-mode trim sets both constants from one 27 °C frame: the weight a from V_Δ against
+       the design's V_Δ, and the correction b from V_B's departure from the design's, a PTAT
+       correction of VBE.
+     - Row ``vbe_trimmed_error`` at every corner, the trim's tests (a PTAT shift of VBE and a gain
+       error of ΔVBE, each removed), and the model's V_B term.
+   * - F2
+     - The plate's upward step drives aop − aon positive, the opposite of the rotation's one-unit
+       half, so with chop high in the VBE period's first half the ADC sees −V_B.
+     - medium
+     - chop is low in the VBE period's first half and high in its second. A negative V_B reads
+       no value.
+     - Tests of the VBE samples on a waveform of each sign, row ``vbe_untrimmed_typical``, and the
+       planted fault ``vbe_chop_order``, which the sequencer bench catches.
+   * - F3
+     - Eighteen more trimmed points of seven periods as a bench of their own would add about 13
+       minutes of CI on 8 cores.
+     - medium
+     - The trimmed bench runs both of its frames in the VBE mode and reads the ΔVBE reading, the
+       VBE mode and the vdd/2 reference from the same samples.
+     - The CI time by bench, and the recorded runs of the ΔVBE reading with ``vbe_mode`` high
+       and low, in ``doc/runs.md``.
