@@ -85,7 +85,8 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 | `make antenna` | runs the kit's antenna deck on one thread on each drawn cell alone and on the macro, each into its own folder under `build/antenna/`, and fails on any violation or on a missing or unreadable report (`make test` runs it) |
 | `make crossings`, `make reltol` | runs outside CI, recorded in `doc/runs.md` |
 | `make flow` | takes the sequencer through the stock OpenROAD flow at the slow and fast corners and runs its bench on the routed netlist (the `flow` bench runs it in CI) |
-| `make sweeps` | the model's sweeps against temperature, trim code and mismatch at each corner, outside CI, into `build/sweeps/` |
+| `make sweeps` | the model's sweeps against temperature (both reading modes), trim code and mismatch at each corner, outside CI, into `build/sweeps/` |
+| `make vbe-design` | the VBE mode's design constants from the model at tt, outside CI, written to `aster_pixel/vbe_constants.py` (generated, committed) |
 | `make datasheet` | runs the benches behind the datasheet's curves and redraws them, outside CI |
 | `make layout-plot` | redraws `doc/aster_pixel_layout.png` and `doc/amp_core_layout.png` from the built GDS; the plot generators in `doc/` also need the packages in `doc/requirements.txt` |
 
