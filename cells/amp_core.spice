@@ -61,14 +61,15 @@ XRfiltn aon aonf vss rppd w=0.5u l=55u b=19
 Xchopper vdd vss chop aopf aonf outp outn chopper
 
 * ANTENNA DIODES
-* The control inputs reach only gates inside the macro, so each has the kit's smallest dantenna at its pin.
-XDtrim0 vss trim0 dantenna w=0.45u l=0.45u
-XDtrim1 vss trim1 dantenna w=0.45u l=0.45u
-XDtrim2 vss trim2 dantenna w=0.45u l=0.45u
-XDtrim3 vss trim3 dantenna w=0.45u l=0.45u
-XDtrim4 vss trim4 dantenna w=0.45u l=0.45u
-XDvbe vss vbe dantenna w=0.45u l=0.45u
-XDchop vss chop dantenna w=0.45u l=0.45u
-XDhold vss hold dantenna w=0.45u l=0.45u
+* The control inputs reach only gates inside the macro, so each has the kit's smallest dpantenna at its pin,
+* cathode on vdd. The n+ dantenna is not used because its model stalls a transient when its net dips under vss.
+XDtrim0 trim0 vdd dpantenna w=0.45u l=0.45u
+XDtrim1 trim1 vdd dpantenna w=0.45u l=0.45u
+XDtrim2 trim2 vdd dpantenna w=0.45u l=0.45u
+XDtrim3 trim3 vdd dpantenna w=0.45u l=0.45u
+XDtrim4 trim4 vdd dpantenna w=0.45u l=0.45u
+XDvbe vbe vdd dpantenna w=0.45u l=0.45u
+XDchop chop vdd dpantenna w=0.45u l=0.45u
+XDhold hold vdd dpantenna w=0.45u l=0.45u
 
 .ends amp_core

@@ -44,6 +44,6 @@ XMinvn2 steerbuf steerb vss vss sg13_lv_nmos w=0.5u l=0.13u
 XMinvp2 steerbuf steerb vdd vdd sg13_lv_pmos w=1u l=0.13u
 
 * ANTENNA DIODE
-* steer reaches only the driver's gates inside the macro, so the kit's smallest dantenna protects them.
-XDantenna vss steer dantenna w=0.45u l=0.45u
+* steer reaches only the driver's gates inside the macro, so the kit's smallest dpantenna protects them, cathode on vdd.
+XDantenna steer vdd dpantenna w=0.45u l=0.45u
 .ends steered_unit

@@ -92,12 +92,14 @@ proc draw_amp_core {} {
     }
     set supply_x(vdd) [expr {$right + 2.0}]
     set supply_x(vss) [expr {$right + 4.8}]
+    set hold_x [expr {$edge - 2.7}]
     foreach net {aop aon ibias vss vdd cmc hold cmo} {
         set y $core_track_y($net)
         set half [expr {$core_track_width($net) / 2.0}]
         set low [expr {[tcl::mathfunc::min {*}$reach($net)] - 0.3}]
         set high [expr {[tcl::mathfunc::max {*}$reach($net)] + 0.3}]
-        if {$net in {vdd vss}} {set high [expr {$supply_x($net) + 0.8}]}
+        if {$net eq "vss"} {set high [expr {$supply_x(vss) + 0.8}]}
+        if {$net eq "vdd"} {set high [expr {$hold_x + 0.3}]} ;# on to the hold diode's tie
         if {$net in {ibias cmc cmo hold}} {set high $edge}
         draw::rect m4 $low [expr {$y - $half}] $high [expr {$y + $half}]
         if {$net in {aop aon}} {
@@ -135,25 +137,35 @@ proc draw_amp_core {} {
             }
         }
     }
+    # ANTENNA DIODES
+    # trim0 to trim4, vbe, chop and hold reach only gates, so each gets the kit's diode at its pin:
+    # the bottom pins under their stubs, with the ring's vdd tie east of the stub on the vdd lane,
+    # and hold under its track at the east edge, tied down to the vdd track.
+    set diodes {}
+    foreach net {trim0 trim1 trim2 trim3 trim4 vbe} {
+        lassign $caps($net) x1 - x2 -
+        lappend diodes $net $x1 $x2
+    }
+    lassign $out(chop) x1 - x2 -
+    lappend diodes chop [expr {$east_x + $x1}] [expr {$east_x + $x2}]
+    set y $core_lane_y(vdd)
+    set west_label [tcl::mathfunc::min {*}$lane(vdd)]
+    foreach {net x1 x2} $diodes {
+        set tie [expr {$x2 + 0.6}]
+        draw::antenna_diode $net [expr {($x1 + $x2) / 2.0}] $y 3 [list $tie $y 4]
+        lappend lane(vdd) [expr {$tie - 0.3}]
+    }
+    draw::antenna_diode hold $hold_x $core_track_y(hold) 4 [list $hold_x $core_track_y(vdd) 4]
+
+    # The vdd lane is carried west to the trim diodes' ties, and its label stays at its old west end.
     foreach net {vcm vdd vss} {
         set half [expr {$core_lane_width($net) / 2.0}]
         set y $core_lane_y($net)
         draw::rect m4 [tcl::mathfunc::min {*}$lane($net)] [expr {$y - $half}] \
             [tcl::mathfunc::max {*}$lane($net)] [expr {$y + $half}]
-        set x [tcl::mathfunc::min {*}$lane($net)]
+        set x [expr {$net eq "vdd" ? $west_label : [tcl::mathfunc::min {*}$lane($net)]}]
         draw::labelled $net m4 $x [expr {$y - $half}] [expr {$x + 0.6}] [expr {$y + $half}]
     }
-
-    # ANTENNA DIODES
-    # trim0 to trim4, vbe, chop and hold reach only gates, so each gets the kit's diode at its pin:
-    # the bottom pins under their stubs, hold under its track at the east edge.
-    foreach net {trim0 trim1 trim2 trim3 trim4 vbe} {
-        lassign $caps($net) x1 - x2 -
-        draw::antenna_diode $net [expr {($x1 + $x2) / 2.0}] $core_lane_y(vdd)
-    }
-    lassign $out(chop) x1 - x2 -
-    draw::antenna_diode chop [expr {$east_x + ($x1 + $x2) / 2.0}] $core_lane_y(vdd)
-    draw::antenna_diode hold [expr {$edge - 2.7}] $core_track_y(hold) 4
 
     # SENSOR SIDE
     foreach net {sensor sref} {

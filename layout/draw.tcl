@@ -326,18 +326,21 @@ proc draw::diode {g} {
 }
 
 # ANTENNA DIODES
-# The kit's dantenna at its smallest size (0.45 x 0.45 um), in its own substrate ring, centred at
-# x, y and named for its net, with the cathode carried up to the given metal by stacked vias. Its
-# 0.20 um2 of diffusion is above the 0.16 um2 at which the antenna deck counts a diode on a net.
+# The kit's dpantenna at its smallest size (0.45 x 0.45 um), p+ in an n-well inside its own n-tap
+# ring, centred at x, y and named for its net, with the anode carried up to the given metal by
+# stacked vias. Its 0.20 um2 of diffusion is above the 0.16 um2 at which the antenna deck counts a
+# diode on a net. The ring reaches vdd through tie, a point {x y level} beside or below the ring: a
+# Metal1 strap runs from the ring's side to it, and vias climb there to the vdd metal at level. The
+# n+ dantenna is avoided because its ngspice model stalls the transient whenever its net dips under vss.
 namespace eval draw {
     variable diode {}
 }
 
-proc draw::antenna_diode {net x y {top 3}} {
+proc draw::antenna_diode {net x y top tie} {
     variable diode
     if {$diode eq ""} {
         box values -200 -200 -200 -200
-        magic::gencell sg13g2::dantenna generated w 0.45 l 0.45
+        magic::gencell sg13g2::dpantenna generated w 0.45 l 0.45
         set definition [instance list celldef generated]
         select cell generated
         delete
@@ -352,4 +355,16 @@ proc draw::antenna_diode {net x y {top 3}} {
     for {set level 2} {$level < $top} {incr level} {
         via $level $x $y
     }
+
+    # ring tie, from the centre line of the ring side that faces the tie point
+    lassign $tie tx ty level
+    set ring 0.585
+    if {abs($tx - $x) > abs($ty - $y)} {
+        set side [expr {$tx > $x ? 1 : -1}]
+        rect m1 [expr {$x + $side * $ring}] [expr {$ty - 0.15}] $tx [expr {$ty + 0.15}]
+    } else {
+        set side [expr {$ty > $y ? 1 : -1}]
+        rect m1 [expr {$tx - 0.15}] [expr {$y + $side * $ring}] [expr {$tx + 0.15}] $ty
+    }
+    stack $tx $ty $level
 }

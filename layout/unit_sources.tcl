@@ -227,6 +227,7 @@ proc unit::draw_steering {index xp} {
     variable high
     variable buses
     variable join
+    variable rail
     set group "unit$index"
 
     set n1 [draw::mos nmos 0.5 0.13 [expr {$xp - 12.13}] $row 0]
@@ -267,10 +268,12 @@ proc unit::draw_steering {index xp} {
     draw::rect m3 [expr {$x - 0.15}] 0 [expr {$x + 0.15}] [dict get $low steer]
     draw::labelled steer$index m3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 0.8
 
-    # steer reaches only gates, so the kit's diode sits west of the driver on the steer track
+    # steer reaches only gates, so the kit's diode sits west of the driver on the steer track, its
+    # ring tied down to the vdd rail
     set x [expr {$x - 3.0}]
     draw::reach [list $group steer] [dict get $low steer] $x
-    draw::antenna_diode steer$index $x [dict get $low steer]
+    draw::antenna_diode steer$index $x [dict get $low steer] 3 [list $x $rail 2]
+    return $x
 }
 
 # CASCODE BIAS
@@ -331,10 +334,11 @@ proc draw_unit_sources {} {
         # Each unit drops on Metal1 to its own pair. The bias outputs join on ibias and the
         # reference on iref, both running east under the cascodes.
         set index 0
+        set diodes {}
         foreach {kind x} $drains {
             switch $kind {
                 unit {
-                    draw_steering $index $x
+                    lappend diodes [draw_steering $index $x]
                     incr index
                 }
                 bias {
@@ -387,7 +391,7 @@ proc draw_unit_sources {} {
         draw::rect m3 [expr {$x - 0.3}] [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {($y1 + $y2) / 2.0 + 0.3}]
         draw::via3 $x [expr {($y1 + $y2) / 2.0}]
         draw::via2 $x $rail
-        draw::rect m2 15.0 [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {$rail + 0.25}]
+        draw::rect m2 [expr {[lindex $diodes 0] - 0.3}] [expr {$rail - 0.25}] [expr {$x + 0.3}] [expr {$rail + 0.25}]
         set x [dict get $riser vcas]
         draw::rect m3 [expr {$x - 0.15}] [expr {[dict get $high vcas] - 0.15}] [expr {$x + 0.15}] [expr {$yvcas + 0.15}]
         set x [dict get $riser iref]
