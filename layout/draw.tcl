@@ -329,9 +329,9 @@ proc draw::diode {g} {
 # The kit's dpantenna at its smallest size (0.45 x 0.45 um), p+ in an n-well inside its own n-tap
 # ring, centred at x, y and named for its net, with the anode carried up to the given metal by
 # stacked vias. Its 0.20 um2 of diffusion is above the 0.16 um2 at which the antenna deck counts a
-# diode on a net. The ring reaches vdd through tie, a point {x y level} beside or below the ring: a
-# Metal1 strap runs from the ring's side to it, and vias climb there to the vdd metal at level. The
-# n+ dantenna is avoided because its ngspice model stalls the transient whenever its net dips under vss.
+# diode on a net. tie is a point {x y level} beside or below the ring, where a via stack takes the
+# ring up to vdd on that metal. The n+ dantenna is not used, because its ngspice model stalls a
+# transient whenever its net dips slightly under vss.
 namespace eval draw {
     variable diode {}
 }
@@ -356,15 +356,15 @@ proc draw::antenna_diode {net x y top tie} {
         via $level $x $y
     }
 
-    # ring tie, from the centre line of the ring side that faces the tie point
+    # The ring's Metal1 strap is as wide as the via pads, to avoid notches under M1.b.
     lassign $tie tx ty level
     set ring 0.585
     if {abs($tx - $x) > abs($ty - $y)} {
         set side [expr {$tx > $x ? 1 : -1}]
-        rect m1 [expr {$x + $side * $ring}] [expr {$ty - 0.15}] $tx [expr {$ty + 0.15}]
+        rect m1 [expr {$x + $side * $ring}] [expr {$ty - 0.3}] $tx [expr {$ty + 0.3}]
     } else {
         set side [expr {$ty > $y ? 1 : -1}]
-        rect m1 [expr {$tx - 0.15}] [expr {$y + $side * $ring}] [expr {$tx + 0.15}] $ty
+        rect m1 [expr {$tx - 0.3}] [expr {$y + $side * $ring}] [expr {$tx + 0.3}] $ty
     }
     stack $tx $ty $level
 }

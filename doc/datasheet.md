@@ -68,14 +68,14 @@ The macro is 432.0 × 292.0 µm (126,122 µm²), drawn by `make layout` at 6a7df
 
 ### Antenna and fill
 
-Every control input reaches only gates inside the macro, so each one carries the kit's antenna diode (dantenna, 0.45 × 0.45 µm, 0.2025 µm² of n+ diffusion to the substrate) in the block that owns its gates. The LEF abstract gives each input pin its gate and diffusion area.
+Every control input reaches only gates inside the macro, so each one carries the kit's antenna diode (dpantenna, 0.45 × 0.45 µm, 0.2025 µm² of p+ diffusion in an n-well ring tied to vdd) in the block that owns its gates. The n+ dantenna to the substrate is not used, because its ngspice model stalls the transient whenever its net dips slightly under vss. The LEF abstract gives each input pin its gate and diffusion area.
 
 | Pins | Diode | ANTENNAGATEAREA (µm²) | ANTENNADIFFAREA (µm²) |
 |---|---|---|---|
 | steer0 to steer4 | in unit_sources, west of each unit's driver | 0.195 | 0.2025 |
 | chop | in amp_core, under the pin's stub | 0.195 | 0.2025 |
 | hold | in amp_core, under its track at the east edge | 0.117 | 0.2025 |
-| trim0 to trim4 | in amp_core, under each pin's stub south of the MIM array | 0.234 | 0.2025 |
+| trim0 to trim4, vbe | in amp_core, under each pin's stub south of the MIM array | 0.234 | 0.2025 |
 | iref, vcm | none, both reach diffusion in the macro | 2840 and 8.0 | 19.2 and 5.1 |
 
 `make antenna` runs the kit's antenna deck (`run_drc.py --antenna_only`, one thread) on unit_sources, sensor, amp_core and the macro, each on its own, and fails on any violation or on a missing report. `make test` runs it, because signoff runs no antenna rules on an analog block. Without the diodes the deck finds 24 gates over Ant.b on the macro (cumulative ratios of 377 to 675 against 200, Metal3 to TopMetal2), 22 of them already in amp_core alone. With them every cell and the macro are clean.
