@@ -137,6 +137,7 @@ proc draw_amp_core {} {
             }
         }
     }
+
     # ANTENNA DIODES
     # trim0 to trim4, vbe, chop and hold reach only gates, so each gets the kit's diode at its pin:
     # the bottom pins under their stubs, with the ring's vdd tie east of the stub on the vdd lane,
