@@ -74,7 +74,7 @@ Each failure met while building the channel, with its cause and its fix.
 - **Trim range down 2.99 % after the coupling fix.** Evening out the trim units' coupling also lowered it by 0.06 fF a unit, so the range fell under 3 % at ss_cold while the step fell to 0.66 °C. Cf0 and Cin were made 5 % smaller, which gives 3.13 % and 0.69 °C at the worst corners.
 
 - **Drift bench without a value once the blocks were drawn.** With the extracted sensor (self-heating on) and the rotations at reltol 1e-4, Newton and gmin stepping failed, and the 10 µs transient fallback stopped with a time step too small at tt and ff_hot. The pseudo-resistor wells carry only femtoamperes, and with the outputs free gmin stepping ran into a state with both outputs at 0 V. The wells and both OTA outputs are now held at vcm while the operating point is found (`.ic`), which dynamic gmin stepping solves at every corner.
-- **Channel transient stalled at the first edge after hold.** The antenna diodes on the control inputs were the kit's n+ dantenna to vss. Its model (darea) has a 0.7 µs transit time behind about 1 MΩ of series resistance, and a control net that undershoots vss slightly at a logic edge forward-biases it, after which ngspice either stops with a time step too small at the diode's internal node or crawls. On the layout at 706af4f the extracted channel at tt (`signoff sim ... channel --corner tt -j 1`) gave no reading within 7 minutes and was stopped. Every antenna diode is now the kit's dpantenna, with its anode on the control net and its cathode on an n-well ring tied to vdd, so an undershoot reverse-biases it, and its model has a 1 ps transit time. The antenna deck counts it like the n+ diode. The same run now takes 49 s and reads −0.009 %.
+- **Channel transient stalled at the first edge after hold.** The antenna diodes on the control inputs were the kit's n+ dantenna to vss. Its model (darea) has a 0.7 µs transit time behind about 1 MΩ of series resistance, and a control net that undershoots vss slightly at a logic edge forward-biases it, after which ngspice either stops with a time step too small at the diode's internal node or crawls. On the layout at 706af4f the extracted channel at tt (`signoff sim ... channel --corner tt -j 1`) gave no reading within 7 minutes and was stopped. The same deck run to 31 µs took about 20 s with every diode line of the extraction commented out and did not finish in 5 minutes with them in, in either reading mode, and it ran at full speed with the diodes turned into dpantenna. A deck of one dantenna fed through 1 kΩ from a source that dips to −0.2 V for 10 ns (gear, reltol 1e-4, vntol 1e-8, KLU) stopped with a time step too small at its internal node, although other variants of that deck ran clean. Every antenna diode is now the kit's dpantenna, with its anode on the control net and its cathode on an n-well ring tied to vdd, so an undershoot reverse-biases it, and its model has a 1 ps transit time. The antenna deck counts it like the n+ diode. The same run now takes 49 s and reads −0.009 %.
 
 ## Sequencer cosimulation
 
