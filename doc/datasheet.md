@@ -37,7 +37,7 @@ The cross resistor Rx between the sensor and the dump npn cancels the drift of t
 
 ## Pins
 
-The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order. Positions are measured from the macro's lower-left corner along the edge named, as `make layout` draws them at 6a7df77 and the LEF abstract `build/layout/aster_pixel.lef` gives them. Every signal pin reaches the edge, and the south pins run up to their block on the same metal.
+The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` in netlist order. The xschem symbol `cells/aster_pixel.sym` has the same pins in the same order. Positions are measured from the macro's lower-left corner along the edge named, as `make layout` draws them at d02a9a0 and the LEF abstract `build/layout/aster_pixel.lef` gives them. Every signal pin reaches the edge, and the south pins run up to their block on the same metal.
 
 | Pin | Direction | Value | Layer | Edge | Position (µm) |
 |---|---|---|---|---|---|
@@ -48,10 +48,11 @@ The table lists the ports of `.subckt aster_pixel` in `cells/aster_pixel.spice` 
 | steer0 to steer4 | in | from the sequencer, CMOS levels. A high bit steers its unit to the sensor. | Metal3 | south | x 102.63 + 35 k to 103.23 + 35 k for steer k |
 | chop | in | from the sequencer. High crosses the output pair. | Metal3 | south | x 335.84 to 336.64 |
 | hold | in | from the sequencer. High closes the reset switches across both feedback banks. | Metal4 | east | y 174.9 to 175.5 |
+| vbe | in | from the sequencer. High moves the plate of Cvbe on inp from sref to the sensor (VBE mode only, low otherwise). | Metal3 | south | x 82.5 to 83.5 |
 | trim0 to trim4 | in | static trim code, trim4 is the MSB, 16 is the mid code. A high bit adds its unit to Cf and lowers the gain. | Metal3 | south | x 62.5 + 4 k to 63.5 + 4 k for trim k |
 | outp, outn | out | to the column ADC, 1 pF to vss on each side. The mean of the demodulated difference is 716.7 µV/K (215 mV at 27 °C). | Metal3 | south | outp x 351.84 to 352.64, outn x 353.04 to 353.84 |
 
-The sequencer's own ports are clk (in, 50 kHz), rst_n (in, asynchronous, low active) and the outputs steer[4:0], chop and hold that drive the pins above.
+The sequencer's own ports are clk (in, 50 kHz), rst_n (in, asynchronous, low active), vbe_mode (in, the reading mode, sampled at the start of each frame) and the outputs steer[4:0], chop, hold and vbe that drive the pins above.
 
 ## Layout
 
