@@ -41,6 +41,26 @@ def sensor_kelvin(sensor):
     return sensor["step_units_v"] / reading.volts_per_kelvin(gain=1)
 
 
+def amplifier_fits(blocks, vdd, code):
+    """Parabolas through the amplifier's shares of the reading (gain and offset) and of V_B, at code."""
+    amplifier, plate = [], []
+    for temp_c in AMPLIFIER_TEMPERATURES:
+        parameters = blocks.parameters(temp_c, vdd, code, f"amplifier_{temp_c:g}")
+        amplifier.append(amplifier_factor(parameters, code))
+        plate.append(plate_factor(parameters, code))
+    return (np.polyfit(AMPLIFIER_TEMPERATURES, [gain for gain, _ in amplifier], 2),
+            np.polyfit(AMPLIFIER_TEMPERATURES, [offset for _, offset in amplifier], 2),
+            np.polyfit(AMPLIFIER_TEMPERATURES, plate, 2))
+
+
+def model_levels(fits, sensor, temp_c):
+    """The model's reading in kelvin and its V_B at one temperature, from the amplifier's parabolas and a
+    sensor run there."""
+    gain_fit, offset_fit, plate_fit = fits
+    kelvin = np.polyval(gain_fit, temp_c) * sensor_kelvin(sensor) + np.polyval(offset_fit, temp_c)
+    return kelvin, np.polyval(plate_fit, temp_c) * sensor["vbe_hold_v"] / 2
+
+
 def blocks_from_environment():
     return Blocks(Path.cwd(), Path(trimmed.environment("SIGNOFF_DIR")), trimmed.environment("SIGNOFF_HEADER"),
                   Path(trimmed.environment("SIGNOFF_NETLIST")))
@@ -64,20 +84,11 @@ def temperature():
     weight, correction = trim.vbe_trim(model.delta_level_v(at_trim, trim.MID_CODE),
                                        model.vbe_level_v(at_trim, trim.MID_CODE), reference, design)
 
-    amplifier, plate = [], []
-    for temp_c in AMPLIFIER_TEMPERATURES:
-        parameters = blocks.parameters(temp_c, vdd, code, f"amplifier_{temp_c:g}")
-        amplifier.append(amplifier_factor(parameters, code))
-        plate.append(plate_factor(parameters, code))
-    gain_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [gain for gain, _ in amplifier], 2)
-    offset_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [offset for _, offset in amplifier], 2)
-    plate_fit = np.polyfit(AMPLIFIER_TEMPERATURES, plate, 2)
-
+    fits = amplifier_fits(blocks, vdd, code)
     errors = []
     for temp_c in TEMPERATURES:
         sensor = blocks.sensor_step(float(temp_c), vdd, f"sweep_{temp_c}")
-        reading_k = np.polyval(gain_fit, temp_c) * sensor_kelvin(sensor) + np.polyval(offset_fit, temp_c)
-        v_b = np.polyval(plate_fit, temp_c) * sensor["vbe_hold_v"] / 2
+        reading_k, v_b = model_levels(fits, sensor, temp_c)
         vbe_k = reading.ratio_temperature(reading_k * reading.volts_per_kelvin(), v_b, weight, correction, design)
         true_k = temp_c + reading.KELVIN_OFFSET
         errors.append((temp_c, reading_k - true_k, vbe_k - true_k))

@@ -13,7 +13,7 @@ from pathlib import Path
 import numpy as np
 
 from . import reading, trim, trimmed
-from .sweeps import AMPLIFIER_TEMPERATURES, amplifier_factor, blocks_from_environment, plate_factor, sensor_kelvin
+from .sweeps import amplifier_fits, blocks_from_environment, model_levels
 
 TEMPERATURES = range(-20, 81, 5)
 LEVEL_ORDER = 2
@@ -21,22 +21,11 @@ LEVEL_ORDER = 2
 
 def levels(blocks, vdd):
     """V_delta and V_B of the model at the mid code over the temperature range."""
-    code = trim.MID_CODE
-    delta, plate = [], []
-    for temp_c in AMPLIFIER_TEMPERATURES:
-        parameters = blocks.parameters(temp_c, vdd, code, f"amplifier_{temp_c:g}")
-        delta.append(amplifier_factor(parameters, code))
-        plate.append(plate_factor(parameters, code))
-    gain_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [gain for gain, _ in delta], 2)
-    offset_fit = np.polyfit(AMPLIFIER_TEMPERATURES, [offset for _, offset in delta], 2)
-    plate_fit = np.polyfit(AMPLIFIER_TEMPERATURES, plate, 2)
-
+    fits = amplifier_fits(blocks, vdd, trim.MID_CODE)
     table = []
     for temp_c in TEMPERATURES:
-        sensor = blocks.sensor_step(float(temp_c), vdd, f"design_{temp_c}")
-        kelvin = np.polyval(gain_fit, temp_c) * sensor_kelvin(sensor) + np.polyval(offset_fit, temp_c)
-        table.append((temp_c + reading.KELVIN_OFFSET, kelvin * reading.volts_per_kelvin(),
-                      np.polyval(plate_fit, temp_c) * sensor["vbe_hold_v"] / 2))
+        kelvin, plate = model_levels(fits, blocks.sensor_step(float(temp_c), vdd, f"design_{temp_c}"), temp_c)
+        table.append((temp_c + reading.KELVIN_OFFSET, kelvin * reading.volts_per_kelvin(), plate))
     return np.array(table)
 
 
