@@ -27,6 +27,10 @@ ROTATION = "benches/channel_rotation.inc"
 TOP = ("xdut", "aster_pixel")
 MOS = re.compile(r"sg13_lv_[np]mos")
 PERIOD_US = 20
+# A mismatch sample at ss_cold and 80 C failed every stepping method and ngspice's own transient
+# fallback from where they left it, but converged through a transient operating point from the start.
+TRANSIENT_OPERATING_POINT = "optran 0 0 0 100n 50u 0"
+OPERATING_POINT_FAILED = re.compile(r"The operating point could not be simulated successfully")
 ERRORS = re.compile(r"(?im)^\s*(error\b|.*timestep too small|.*simulation\(s\) aborted|.*interrupted due to error)")
 
 
@@ -124,21 +128,34 @@ def ngspice(folder, name):
 
 
 def simulate(folder, name, circuit, params, temp_c, probes, analysis):
-    deck = folder / f"{name}.sp"
-    control = [".control"]
-    if temp_c is not None:
-        control.append(f"option temp={temp_c}")
-    control += ["save v(clk) v(hold) v(vbe) v(outp) v(outn)", *analysis,
-                *(f"print {probe}" for probe in probes),
-                "set wr_singlescale", "set wr_vecnames",
-                f"wrdata {name}.txt v(clk) v(hold) v(vbe) v(outp) v(outn)", ".endc"]
-    deck.write_text("\n".join([f"{name} rotation of the trimmed-error bench", circuit, params, *control, ".end", ""]))
-    log = ngspice(folder, name)
+    """One frame's run. Where its operating point fails, the run is made again with a transient operating
+    point from the start, and the first log is kept as NAME_stepping.log."""
+    def run(lines):
+        control = [".control"]
+        if temp_c is not None:
+            control.append(f"option temp={temp_c}")
+        control += ["save v(clk) v(hold) v(vbe) v(outp) v(outn)", *lines,
+                    *(f"print {probe}" for probe in probes),
+                    "set wr_singlescale", "set wr_vecnames",
+                    f"wrdata {name}.txt v(clk) v(hold) v(vbe) v(outp) v(outn)", ".endc"]
+        (folder / f"{name}.sp").write_text("\n".join([f"{name} rotation of the trimmed-error bench", circuit, params,
+                                                       *control, ".end", ""]))
+        return ngspice(folder, name)
+
+    fallback = 0
+    try:
+        log = run(analysis)
+    except SystemExit:
+        if not OPERATING_POINT_FAILED.search((folder / f"{name}.log").read_text()):
+            raise
+        (folder / f"{name}.log").replace(folder / f"{name}_stepping.log")
+        fallback = 1
+        log = run([TRANSIENT_OPERATING_POINT, *(line for line in analysis if not line.startswith("optran"))])
     temps = re.findall(r"Doing analysis at TEMP = (\S+)", log)
     drawn = re.findall(r"(?m)^@n\.\S+ = (\S+)", log)
     if len(temps) != 1 or len(drawn) != len(probes):
         raise SystemExit(f"the {name} run printed {len(temps)} analyses and {len(drawn)} of {len(probes)} draws")
-    return folder / f"{name}.txt", float(temps[0]), drawn
+    return folder / f"{name}.txt", float(temps[0]), drawn, fallback
 
 
 def channel_circuit(root, folder, header, netlist):
@@ -173,14 +190,14 @@ def trimmed_error(root, folder, header, netlist, temp_c, vdd, vbe_mode=True, des
     circuit, probes = channel_circuit(root, folder, header, netlist)
     analysis = rotation_analysis(root, vbe_mode)
     mode = int(vbe_mode)
-    wave, trim_temp, trim_draw = simulate(folder, "trim", circuit,
+    wave, trim_temp, trim_draw, trim_fallback = simulate(folder, "trim", circuit,
                                           f".param vdd={TRIM_VDD} trim_code={trim.MID_CODE} vbe_mode={mode}",
                                           TRIM_TEMP_C, probes, analysis)
     before = frame_levels(wave, TRIM_VDD, vbe_mode)
     reference_k = TRIM_TEMP_C + reading.KELVIN_OFFSET
     code = trim.trim_code(before["reading_k"], reference_k)
 
-    wave, read_temp, read_draw = simulate(folder, "read", circuit, f".param vdd={vdd} trim_code={code} vbe_mode={mode}",
+    wave, read_temp, read_draw, read_fallback = simulate(folder, "read", circuit, f".param vdd={vdd} trim_code={code} vbe_mode={mode}",
                                           temp_c, probes, analysis)
     if trim_draw != read_draw:
         raise SystemExit("the trim run and the reading run drew different mismatch")
@@ -190,7 +207,7 @@ def trimmed_error(root, folder, header, netlist, temp_c, vdd, vbe_mode=True, des
     true_k = temp_c + reading.KELVIN_OFFSET
     found = {"trim_temp_c": trim_temp, "read_temp_c": read_temp, "reading_at_trim_k": before["reading_k"],
              "trim_code": code, "reading_k": after["reading_k"], "error_c": after["reading_k"] - true_k,
-             "error_vdd2_c": after["reading_vdd2_k"] - true_k}
+             "error_vdd2_c": after["reading_vdd2_k"] - true_k, "transient_operating_points": trim_fallback + read_fallback}
     if vbe_mode:
         if design is None:
             # Imported here, so that the generator of these constants runs without them.

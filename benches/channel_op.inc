@@ -8,3 +8,6 @@
 * fights the common-mode loop's integral path and failed at tt and 80 C.
 .nodeset v(xdut.xamp.inp)=0.5 v(xdut.xamp.inn)=0.5 v(outp)=0.5 v(outn)=0.5
 .ic v(xdut.xamp.xota_biasp)=0.5009 v(xdut.xamp.xota_biasn)=0.5009 v(xdut.aop)=0.5009 v(xdut.aon)=0.5009
+* Cvbe's plates are held at sref, where they sit until vbe rises. Without the hold one mismatch sample at
+* ss_cold and 80 C found no operating point even through the trimmed bench's transient fallback.
+.ic v(xdut.xamp.vbep)=0 v(xdut.xamp.vben)=0

@@ -112,6 +112,8 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 
 - The sequencer runs a frame of six clock periods: one hold period, then the five-period rotation. Hold closes the reset switches across both feedback banks and steers two units to the sensor, so the amplifier is zeroed at the centre of its swing before every rotation. The samples of the hold period are not read.
 - Each rising clock edge starts the one-unit half with chop = 1, each falling edge the four-unit half with chop = 0, so outp − outn is +G·ΔV/2 in both halves.
+- A second reading mode, the VBE mode, makes the reading independent of the column ADC's reference. With the sequencer's input vbe_mode high at the start of a frame, the frame is seven periods: hold, one VBE period, then the rotation. Through the VBE period the steering keeps its two-unit hold state, and the plate of Cvbe (two Cf0 units on inp, 0.354 pF, 0.323 of Cf at the mid code in the extraction) moves from sref to the sensor in the first half and back in the second. A matched Cvbe on inn sees sref through an identical switch pair in both states. chop is low in the first half and high in the second, so both demodulated samples carry +V_B and their mean V_B = (Cvbe/Cf)·VBE/2 loses the reset level and the offset.
+- In the VBE mode the reading is X = V_Δ/V_B, μ = a·X/(1 + b·X) and T = A·μ + B + C·μ², in which the ADC's reference and Cf cancel. A, B, C and the design's weight come from the model at tt (`make vbe-design`, generated into `aster_pixel/vbe_constants.py`). The mode's trim takes the same 27 °C frame as the code trim: V_Δ against the design's sets a, and V_B's departure from the design's, which is VBE's process shift and PTAT, sets b (`aster_pixel/trim.py`). The trimmed-error bench runs both of its frames in the VBE mode and reads the ΔVBE reading, trimmed by its code, and the VBE mode from the same samples, each with an exact ADC reference and with the reference at vdd/2.
 - Cin is 13.5 pF per side (eight 33 µm units and one 16.3 µm unit), above 12 times the mid-code feedback capacitance by the 2.8 % that the npn with Rx reads low in this kit and by what the drawn array adds to Cf. The typical channel then reads near zero error at the mid trim code (16) with the extracted core, and the trim range is left for real gain errors. The reading's divisor stays at the nominal gain.
 - The trim procedure takes one reading at 27 °C and 1.2 V at code 16 and the reference temperature, and picks the code whose feedback capacitance scales the gain by reference/reading (`aster_pixel/trim.py`).
 - The trimmed-error bench runs the trim rotation and the reading rotation as two ngspice runs of one netlist and seed, because the cosimulated sequencer cannot be restarted within one ngspice session. It fails unless both runs print the same drawn threshold shift for every MOS device.
@@ -122,6 +124,8 @@ On a fresh machine with those tools, two commands do all the set-up and the work
 - The unit sources stand in one interdigitated row (a dummy, the five units alternating with the five bias-output sources, the reference, a dummy), every source the same two-finger device in the same orientation, with the cascodes in a second row, each in its own well, and each unit's steering pair and driver under its cascode. Every unit reaches the sensor and dump buses through the same Metal2 stub, and the buses run between vss shields. The schematic carries the finger counts of the layout, because two 16 µm fingers sit 39 mV lower in |VGS| than one 32 µm finger.
 - The sensor is eight of the kit's npn13G2 cells (Nx = 1), four in parallel for the sensor and four for the dump npn in common centroid, and Rx is the kit's rppd PCell folded into 40 stripes with a dummy strip on each side. sref leaves the sensor npns' emitters as its own wire and joins vss at the sensor. The extracted npns carry Nx alone, so they simulate with the kit's default self-heating, and the schematic keeps that default too.
 - In the macro the sensor net runs on Metal4 between Metal4 vss shields under a Metal5 vss cover, from the unit sources up the west side to the sensor and on to the input capacitors. Only static lines (trim, vcm) and the dump line cross under it, and no clock or steering line comes near it.
+- The trimmed bench runs a frame again from a 50 µs transient operating point where Newton, gmin and source stepping all fail, as they did in one mismatch sample at ss_cold and 80 °C, and prints how many of its two runs needed it (`transient_operating_points`).
+- Every control input (steer0 to steer4, chop, hold, vbe, trim0 to trim4) reaches only gates inside the macro, so each carries the kit's p+/n-well antenna diode (dpantenna, 0.45 × 0.45 µm) in the block that owns its gates, in layout and schematic alike. The kit's n+ dantenna passes the deck as well, but its model stalls ngspice at the first logic edge that dips below vss (`doc/failures.md`). signoff runs no antenna rules on an analog block, so `make antenna` runs the kit's deck in CI, and `signoff/pending` says so.
 - The transient benches solve with KLU, because the extracted core's coupling capacitors stalled Sparse 1.3. The noise bench keeps Sparse, since KLU breaks `.noise`.
 - With hold open, the gate leakage of the amplifier's inputs exceeds what the pseudo-resistors carry, so the amplifier's DC level is set by the hold period before every rotation. The AC and noise benches therefore hold the inputs at the reset level through bench-only DC paths (noiseless 10 MΩ in the noise bench, 100 MΩ in the trim bench, 10 MΩ in the stability bench), whose poles and zeros lie far below the frequencies measured. Each prints its input level, and a row holds it within 10 mV of vcm.
 - Operating points: on the whole channel with its cosimulated logic, Newton fails on the pseudo-resistor wells, which carry only femtoamperes, and gmin stepping with the outputs free runs into a state with both outputs at 0 V. The channel, trimmed-error, offset and drift benches therefore hold the wells and both OTA outputs at the reset level (0.9 mV above vcm) while the operating point is found, with `.ic`, which ngspice releases at the first time point, and dynamic gmin stepping then converges at every corner. The cosimulation adapter (`benches/sequencer_cosim.sv`) drives the sequencer's reset levels at the operating point, because Icarus starts only at the first time step. The stability, trim and noise benches converge by Newton, helped by bench-only 1 GΩ ties from the pseudo-resistor wells to the inputs and by nodesets at the reset level, and the first two solve with KLU. Where Newton fails, as it does in all four loop runs at ss_cold and ff_hot and in none at tt, the stability bench falls back to a 4 ms pseudo-transient, long enough for its 10 MΩ input paths to settle. The trim bench switches that fallback off, so that a failed point shows as a code not measured.

@@ -63,6 +63,35 @@ to fbn, 4.1 more to inp, 2.4 to sref, 1.1 to fbp, 1.0 to its switch's gates, 0.7
 to inn), and vben 51.1 fF (23.8 to vss, 18.6 to sref along the sref channel, 2.3 more to inn, 1.8 to
 fbp, 1.2 to fbn, 0.5 to inp).
 
+## VBE mode
+
+The design constants of the VBE mode come from `make vbe-design` (`signoff sim sweeps/sweeps.toml
+vbe_design --corner tt`) at commit d02a9a0 on 2026-12-21, every block from its extraction: the model's
+V_Δ and V_B at code 16 from −20 to 80 °C in 5 °C steps, with the amplifier's terms at −20, 27 and 80 °C.
+The weight is α = 0.3313, and T = A·μ + B + C·μ² leaves at most 0.018 °C of the model's reading
+(row `vbe_design_fit`).
+
+The trimmed bench runs its two frames in the VBE mode, and the channel, start-up and offset benches run
+the specification's six-period frame. Two runs show that the ΔVBE reading does not move with the mode:
+`signoff sim signoff/aster_pixel.toml trimmed --corner C --at temp=80 --at vdd=V --samples 0` against
+the same with `trimmed_delta_frame` (the six-period frame), at d02a9a0 on 2026-12-21.
+
+| Corner, temperature, supply | Code | ΔVBE error, vbe_mode high (°C) | ΔVBE error, vbe_mode low (°C) | Change (°C) | VBE mode's error (°C) |
+|---|---|---|---|---|---|
+| tt, 80 °C, 1.08 V | 16 | −0.013402 | −0.013465 | +0.00006 | +0.069 |
+| ff_hot, 80 °C, 1.32 V | 12 | +0.135437 | +0.135942 | −0.0005 | −0.079 |
+
+Both changes are under the 0.02 °C that the mode may move the ΔVBE reading. At ff_hot, −20 °C and
+1.08 V, the six-period frame read +0.5147 °C and the VBE frame +0.5148 °C (25ff79b).
+
+That point moved from +0.43 °C, where the stretch row was met, to +0.515 °C, 0.015 °C outside the
+stretch row's ±0.5 °C. The 27 °C reading at ff_hot and code 16 decides between codes 12 and 13, and a
+reading higher at the same code leaves more after the trim. Before Cvbe (b68a5ad) it was 297.717 K, for
+code 12 and +0.43 °C. On the array with Cvbe before the antenna diodes and the lowered vbep line (bbfdb0b)
+it was 297.90 K, for code 13 and +0.015 °C (`trimmed_delta_frame`, ff_hot, −20 °C, 1.08 V). On 25ff79b it
+is 297.82 K, for code 12 and +0.515 °C. The last change moved the channel at tt by −0.023 % as well
+(from +0.0142 % to −0.0088 %). The row that binds (±1.0 °C) is met.
+
 ## The drawn unit sources and sensor
 
 Each block was checked alone in its own configuration before every bench took its extraction
