@@ -7,7 +7,8 @@ One npn13G2, collector tied to base, is fed alternately by one and by four unit 
 The macro is used as follows:
 
 - The imager supplies vdd, a temperature-independent 1 µA reference current at iref, vcm at 0.5 V from the column ADC and a 50 kHz clock to the sequencer.
-- The sequencer (`rtl/sequencer.sv`) drives steer0 to steer4, chop and hold. It is a separate logic block and is not part of `.subckt aster_pixel`.
+- The sequencer (`rtl/sequencer.sv`) drives steer0 to steer4, chop, hold and vbe. It is a separate logic block and is not part of `.subckt aster_pixel`.
+- The reading mode is set on the sequencer's vbe_mode input: low for the ΔVBE reading of the specification, high for the [VBE mode](#vbe-mode), whose reading does not depend on the column ADC's reference.
 - The column ADC samples outp − outn 0.5 µs before every clock edge, and the imager averages the ten samples of each rotation.
 - A trim code is found once per die at 27 °C (see [Trim procedure](#trim-procedure)) and held static on trim0 to trim4.
 
@@ -30,7 +31,7 @@ The macro is used as follows:
                           | sensor, dump npn, Rx |
                           +----------------------+
 
- sequencer (RTL, outside the subcircuit): clk, rst_n --> steer0..4, chop, hold
+ sequencer (RTL, outside the subcircuit): clk, rst_n, vbe_mode --> steer0..4, chop, hold, vbe
 ```
 
 The cross resistor Rx between the sensor and the dump npn cancels the drift of the npn's ideality with temperature. The filter is an rppd of about 600 kΩ on each amplifier output, which with the ADC load limits the output noise band.

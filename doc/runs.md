@@ -456,3 +456,61 @@ else running on the machine, so the time of one clean-clone run on this machine 
 A further clean-clone run at commit 4f4ca2c, after the layout scripts shared their via stacks and
 deferred cuts through `layout/draw.tcl` (every GDS and the LEF unchanged), gave the same figures with
 SIGNOFF PASS for all five configurations in 726 s (12 minutes 6 s).
+
+### The VBE mode and the antenna diodes
+
+The clean-clone `.ci/run` at commit fca8c39 (empty HOME, 8 cores, nothing else running, 2026-12-21) took
+1467 s (24 minutes 27 s) and gave SIGNOFF PASS for all five configurations. The split below is
+`python3 doc/run_times.py` on that run's folders, beside the run at 6a7df77 from the table above. No row,
+corner, point or mismatch sample was dropped, and the trimmed bench's 38 points now run seven-period
+frames.
+
+| Configuration | Bench or fault | Runs at 6a7df77 | Time at 6a7df77 (s) | Runs at fca8c39 | Time at fca8c39 (s) | Longest run at fca8c39 (s) |
+|---|---|---|---|---|---|---|
+| aster_pixel | trimmed | 38 | 2395 | 38 | 5565 | 181 |
+| aster_pixel | stability | 3 | 316 | 3 | 747 | 393 |
+| aster_pixel | model | 3 | 190 | 3 | 634 | 242 |
+| aster_pixel | bias_step | 3 | 316 | 3 | 633 | 260 |
+| aster_pixel | startup | 3 | 224 | 3 | 621 | 220 |
+| aster_pixel | offset | 3 | 157 | 3 | 382 | 138 |
+| aster_pixel | drift | 3 | 161 | 3 | 329 | 116 |
+| aster_pixel | channel | 3 | 101 | 3 | 181 | 69 |
+| aster_pixel | flow | 1 | 68 | 1 | 156 | 156 |
+| aster_pixel | fault steering_polarity | 5 | 63 | 5 | 145 | 75 |
+| aster_pixel | r7_ota_gain | 3 | 45 | 3 | 121 | 42 |
+| aster_pixel | noise | 1 | 14 | 1 | 38 | 38 |
+| aster_pixel | r5_pseudo_resistor | 1 | 9 | 1 | 32 | 32 |
+| aster_pixel | trim | 3 | 12 | 3 | 23 | 8 |
+| aster_pixel | seq_chopper | 3 | 10 | 3 | 14 | 5 |
+| aster_pixel | bias_ratio | 3 | 5 | 3 | 13 | 5 |
+| aster_pixel | fault rx_length | 5 | 4 | 5 | 8 | 6 |
+| aster_pixel | cells | 3 | 3 | 3 | 6 | 3 |
+| aster_pixel | seq_cosim_check | 3 | 2 | 3 | 4 | 1 |
+| aster_pixel | fault vbe_chop_order |  |  | 2 | 2 | 2 |
+| aster_pixel | fault hold_early | 2 | 1 | 2 | 2 | 2 |
+| aster_pixel | r1_ideality | 3 | 1 | 3 | 2 | 1 |
+| aster_pixel | sequencer | 1 | 0 | 1 | 0 | 0 |
+| amp_core | stability | 3 | 420 | 3 | 821 | 430 |
+| amp_core | fault cin_top_plate | 2 | 19 | 2 | 35 | 32 |
+| amp_core | drc | 1 | 18 | 1 | 25 | 25 |
+| amp_core | cells | 1 | 2 | 1 | 12 | 12 |
+| unit_sources | drc | 1 | 18 | 1 | 36 | 36 |
+| unit_sources | bias_ratio | 3 | 18 | 3 | 35 | 16 |
+| unit_sources | cells | 1 | 2 | 1 | 2 | 2 |
+| sensor | drc | 1 | 14 | 1 | 28 | 28 |
+| sensor | r1_ideality | 3 | 11 | 3 | 22 | 9 |
+| sensor | fault rx_length | 5 | 5 | 5 | 10 | 6 |
+| sensor | cells | 1 | 1 | 1 | 1 | 1 |
+| macro | channel | 3 | 100 | 3 | 251 | 103 |
+| macro | drc | 1 | 40 | 1 | 45 | 45 |
+| macro | cells | 1 | 4 | 1 | 6 | 6 |
+| all |  |  | 4769 |  | 10987 |  |
+
+Every run takes about twice as long as at 6a7df77, the sequencer's OpenROAD flow (68 to 156 s) and the
+AC benches (open-loop gain 45 to 121 s, noise 14 to 38 s) as much as the transients, although the flow
+holds no analog block and the AC benches gained only Cvbe's four capacitors and switches. So most of the
+growth is this machine's, not the design's, and the seventh period of each frame adds a sixth to the
+trimmed bench. On this machine
+the channel at tt on one thread (`signoff sim signoff/aster_pixel.toml channel --corner tt -j 1`, with
+other work beside it) took 43 s with Cvbe drawn and no antenna diodes (bbfdb0b) and 49 to 59 s with the
+dpantenna diodes (e416e8f and b54f370). The CI time stays under 30 minutes with 5.5 minutes to spare.
