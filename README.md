@@ -6,7 +6,7 @@ One npn13G2, collector tied to base, is biased alternately by one and by four eq
 
 ![aster_pixel layout](doc/aster_pixel_layout.png)
 
-The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (pictured by `make layout-plot`, at 6a7df77). amp_core takes the upper right, with its MIM array to the west and the OTA over the output cell to the east. The unit sources lie under it, and the sensor sits west of the input capacitors, level with amp_core's sensor pin, so that the shielded sensor line is short. The pins leave the south edge on Metal3, hold leaves the east edge on Metal4, and vdd and vss run as Metal4 straps along the south edge. Magic writes the LEF abstract, `build/layout/aster_pixel.lef`, beside the GDS; neither is committed.
+The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (pictured by `make layout-plot`, at fca8c39). amp_core takes the upper right, with its MIM array to the west and the OTA over the output cell to the east. The unit sources lie under it, and the sensor sits west of the input capacitors, level with amp_core's sensor pin, so that the shielded sensor line is short. The pins leave the south edge on Metal3, hold leaves the east edge on Metal4, and vdd and vss run as Metal4 straps along the south edge. Magic writes the LEF abstract, `build/layout/aster_pixel.lef`, beside the GDS; neither is committed.
 
 | Block | Bounding box (µm) | Area (µm²) | Share of the macro |
 |---|---|---|---|
@@ -34,34 +34,41 @@ The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21 (10 minutes 0 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations, with nothing on the pending list). Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. The later clean-clone runs at cb0a623 and 4f4ca2c gave the same figures in about 12 minutes each.
+The figures below come from the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21 (24 minutes 27 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations). The pending list holds two rows: the kit's antenna deck, which signoff does not run on an analog block and `make antenna` runs instead (clean on every drawn cell and the macro), and design review E1, which is open. Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed error at the mid code (%) | ±3 | −0.04 | +0.55 | −0.90 |
-| Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.04 | +0.55 | −0.90 |
-| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.13 to −0.07 | −0.24 to +0.12 | −0.05 to +0.43 |
+| Untrimmed error at the mid code (%) | ±3 | −0.009 | +0.58 | −0.85 |
+| Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.009 | +0.58 | −0.85 |
+| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 |
 | Mismatch samples within ±1.5 °C after their own trim, 1.08 V, −20 and 80 °C (share) | ≥ 0.9 | | 1.0 at both | |
-| Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.57 and 3.13 | 3.69 and 3.23 |
+| Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.58 and 3.13 | 3.69 and 3.23 |
 | Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.68 | 0.67 | 0.69 |
-| Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 87.9 | 91.8 | 85.7 |
-| Common-mode phase margin, the lower of hold open and closed (°) | ≥ 55 | 67.7 | 68.9 | 66.4 |
-| Start-up after the supply ramp (µs) | ≤ 50 | 9.4 | 11.1 | 8.3 |
-| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.1 | | |
-| Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 112.7 | | |
+| Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 86.4 | 91.1 | 83.5 |
+| Common-mode phase margin, the lower of hold open and closed (°) | ≥ 55 | 67.7 | 68.8 | 66.4 |
+| Start-up after the supply ramp (µs) | ≤ 50 | 9.4 | 11.0 | 8.3 |
+| Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.3 | | |
+| Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 111.6 | | |
 | Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.2 | | |
-| Residual offset after a rotation, stretch (µV) | ±20 | +0.16 | +0.28 | −0.18 |
-| Error after trim, stretch (°C) | ±0.5 | met | met | met, +0.43 at −20 °C and 1.08 V |
+| Residual offset after a rotation, stretch (µV) | ±20 | +0.38 | −0.25 | −0.29 |
+| Error after trim, stretch (°C) | ±0.5 | met | met | missed, +0.515 and +0.504 at −20 °C |
+| VBE mode, error after its trim with the ADC reference at vdd/2, the points of the row above (°C) | our own, ±1.0 | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
+| VBE mode, the same, stretch (°C) | our own, ±0.5 | met | met | met |
+| ΔVBE reading with the ADC reference at vdd/2, the same points and frames (°C) | printed | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |
+| VBE mode before its trim, 27 °C and 1.2 V (°C) | our own, ±2 | −0.009 | | |
+| Resolution of one VBE-mode frame, and with V_B averaged over eight frames, estimate from `.noise` (mK rms) | printed | 311 and 126 | | |
 | npn curvature after a 27 °C trim at −20 and 80 °C, drawn sensor (°C) | our own, ±0.3 | +0.02 and +0.04 | −0.14 and +0.29 | +0.21 and −0.25 |
-| Unit ratio drift against 27 °C and 1.2 V, drawn unit sources (ppm) | our own, ±300 | 0 | −5.9 | −7.4 |
+| Unit ratio drift against 27 °C and 1.2 V, drawn unit sources (ppm) | our own, ±300 | 0 | −5.8 | −8.6 |
 | Sensor settling after a steering edge, to 1 µV (µs) | our own, ≤ 4 | 2.86 | 2.66 | 3.12 |
 | Macro area, bounding box (µm²) | | 126,122 (432.0 × 292.0 µm) | | |
-| Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 240 | | |
-| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.007 to −0.003 | | |
-| Sequencer setup and hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | setup 5998.0 and 5998.9, hold 0.40 and 0.11 | | |
+| Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 1082 | | |
+| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.017 to −0.007 | | |
+| VBE-mode model against transistors after trim, at −20, 27 and 80 °C (°C) | our own, ±0.2 | −0.033 to 0 | | |
+| Sequencer setup and hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | setup 5997.4 and 5998.6, hold 0.39 and 0.10 | | |
 | Sequencer routing and antenna violations, gate-level bench failures | 0 and 0 | 0 and 0 | | |
+| Antenna deck violations on unit_sources, sensor, amp_core and the macro (`make antenna`) | 0 | 0, 0, 0 and 0 | | |
 
-The untrimmed reading of one rotation at tt, from the clean-clone run at 6a7df77:
+The untrimmed reading of one rotation at tt, from the clean-clone run at 6a7df77 (the specification's frame, before Cvbe and the antenna diodes):
 
 ![Channel at tt](doc/channel_tt.png)
 
@@ -69,7 +76,7 @@ The amp_core layout alone: the MIM array to the west, the OTA over the common-mo
 
 ![amp_core layout](doc/amp_core_layout.png)
 
-One channel transient at tt took 32 s of wall-clock time on one thread in that run, with every core busy, and 27 s in a `signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` run at da80708 with other runs beside it (extraction and post-processing included). It was 74 s before the rotations moved to reltol 1e-4 and to an operating point by gmin stepping (`doc/runs.md`).
+One channel transient at tt took 69 s of wall-clock time on one thread in the clean-clone run at fca8c39, with every core busy, and 49 to 59 s in a `signoff sim signoff/aster_pixel.toml channel --corner tt -j 1` run on this machine with other runs beside it (extraction and post-processing included). The same run at da80708, before Cvbe and the antenna diodes, took 27 s. The flow and the AC benches, which neither change touches much, slowed by as much between the clean-clone runs at 6a7df77 and fca8c39 (`doc/runs.md`).
 
 ## Tools
 

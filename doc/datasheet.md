@@ -125,58 +125,59 @@ Typ is the tt corner. Min and max are the extremes over the three corners below,
 
 The run column names where each figure was made:
 
-- CI is the clean-clone run of `.ci/run` at commit 6a7df77 on 2026-12-21, whose whole table is in `doc/results.md`.
+- CI is the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21, whose whole table is in `doc/results.md`.
 - Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids. The sweeps were made before the unit sources and the sensor were drawn, so their block runs took those two from their schematics.
-- DS is a `signoff sim` run made for this datasheet at commit 690c883 (one bench, one corner, `-j 1` or `-j 2`). Every DS figure left in the table comes from a bench that holds amp_core alone, whose layout has not changed since, and at tt the trim and noise benches of the CI run at 6a7df77 gave the figures of 690c883 to within the last printed digit.
+- DS is a `signoff sim` run made for this datasheet at commit fca8c39 (one bench, one corner, `-j 1`): the noise bench at ss_cold and ff_hot and the trim bench's smallest step, on the same netlists as CI.
 
 The netlist column says what was simulated. Extracted means every block that the bench holds is simulated from its layout extraction (capacitance only), with the top level from its schematic and the top-level wire estimates. Flat means the whole macro extracted from its layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.24 (ss_cold) | −0.13 to −0.07 | +0.43 (ff_hot) | °C | CI | extracted |
+| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.01 | +0.51 (ff_hot) | °C | CI | extracted |
 | Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.19 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | Sweeps | model |
-| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.007 | | −0.003 | °C | CI | model and extracted |
+| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.017 | | −0.007 | °C | CI | model and extracted |
 | Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples (9 at −20 °C), each with its own trim | −0.34 (−20 °C) | | +0.66 (80 °C) | °C | Sweeps | model |
 | Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | extracted |
-| Error before trim | code 16, each corner at its own supply and temperature | −0.90 (ff_hot) | −0.04 | +0.55 (ss_cold) | % | CI | extracted |
-| Error before trim, whole macro | as above, on the macro's flat extraction | −0.90 (ff_hot) | −0.04 | +0.55 (ss_cold) | % | CI | flat |
-| Error before trim, in kelvin | as above, reading minus temperature | −3.19 (ff_hot) | −0.11 | +1.39 (ss_cold) | K | CI | extracted |
-| Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 95.4 (ss_cold) | 112.7 | 130.7 (ff_hot) | mK rms | CI at tt, DS at the others | extracted |
-| Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.1 (ss_cold) | 33.1 | 38.3 (ff_hot) | nV/√Hz | CI at tt, DS at the others | extracted |
-| Conversion time | one frame of six clock periods at 50 kHz | | 120 | | µs | `rtl/sequencer.sv`, checked by the sequencer bench in CI | RTL |
+| Error before trim | code 16, each corner at its own supply and temperature | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | extracted |
+| Error before trim, whole macro | as above, on the macro's flat extraction | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | flat |
+| Error before trim, in kelvin | as above, reading minus temperature | −3.01 (ff_hot) | −0.03 | +1.46 (ss_cold) | K | CI | extracted |
+| Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 96.2 (ss_cold) | 111.6 | 129.5 (ff_hot) | mK rms | CI at tt, DS at the others | extracted |
+| Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.8 (ss_cold) | 33.3 | 38.8 (ff_hot) | nV/√Hz | CI at tt, DS at the others | extracted |
+| Conversion time | one frame of six clock periods at 50 kHz (seven in the VBE mode) | | 120 (140) | | µs | `rtl/sequencer.sv`, checked by the sequencer bench in CI | RTL |
 | Supply current | i(vdd) averaged from 30 to 130 µs of a frame | 118.7 (ss_cold) | 127.2 | 134.9 (ff_hot) | µA | CI | extracted |
-| Energy per reading E | supply current × vdd × 120 µs | 15.4 (ss_cold) | 18.3 | 21.4 (ff_hot) | nJ | computed from the rows above | extracted |
-| Resolution figure of merit | E × σ², both at the same corner | 140 (ss_cold) | 233 | 365 (ff_hot) | pJ·K² | computed from the rows above | extracted |
-| Differential phase margin | lower of hold open and closed, 1 pF ADC load | 85.7 (ff_hot) | 87.9 | 91.8 (ss_cold) | ° | CI | extracted |
-| Common-mode phase margin | as above | 66.4 (ff_hot) | 67.7 | 68.9 (ss_cold) | ° | CI | extracted |
-| Trim range up | code 0 against code 16, 27 °C and 1.2 V | 3.57 (ss_cold) | 3.63 | 3.69 (ff_hot) | % of gain | CI | extracted |
+| Energy per reading E | supply current × vdd × 120 µs (140 µs in the VBE mode) | 15.4 (ss_cold) | 18.3 (21.4) | 21.4 (ff_hot) | nJ | computed from the rows above | extracted |
+| Resolution figure of merit | E × σ², both at the same corner, ΔVBE reading | 142 (ss_cold) | 228 | 358 (ff_hot) | pJ·K² | computed from the rows above | extracted |
+| Differential phase margin | lower of hold open and closed, 1 pF ADC load | 83.5 (ff_hot) | 86.4 | 91.1 (ss_cold) | ° | CI | extracted |
+| Common-mode phase margin | as above | 66.4 (ff_hot) | 67.7 | 68.8 (ss_cold) | ° | CI | extracted |
+| Trim range up | code 0 against code 16, 27 °C and 1.2 V | 3.58 (ss_cold) | 3.63 | 3.69 (ff_hot) | % of gain | CI | extracted |
 | Trim range down | code 16 against code 31, 27 °C and 1.2 V | 3.13 (ss_cold) | 3.18 | 3.23 (ff_hot) | % of gain | CI | extracted |
 | Largest trim step | between adjacent codes, as a reading change at 27 °C | 0.668 (ss_cold) | 0.678 | 0.689 (ff_hot) | °C | CI | extracted |
 | Smallest trim step | as above | 0.627 (ss_cold) | 0.635 | 0.645 (ff_hot) | °C | DS | extracted |
-| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.3 (ff_hot) | 9.4 | 11.1 (ss_cold) | µs | CI | extracted |
+| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.3 (ff_hot) | 9.4 | 11.0 (ss_cold) | µs | CI | extracted |
 | Sensor settling | to 1 µV after each steering edge, Cin to a virtual ground | 2.66 (ss_cold) | 2.86 | 3.12 (ff_hot) | µs | CI | extracted |
-| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | −0.18 (ff_hot) | +0.16 | +0.28 (ss_cold) | µV | CI | extracted |
-| Macro area | bounding box, 432.0 × 292.0 µm | | 126,122 | | µm² | CI, and `make layout` at 6a7df77 | layout |
+| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | −0.29 (ff_hot) | +0.38 | −0.25 (ss_cold) | µV | CI | extracted |
+| Macro area | bounding box, 432.0 × 292.0 µm | | 126,122 | | µm² | CI, and `make layout` at fca8c39 | layout |
 | amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI | layout |
 | unit_sources area | bounding box, 233.6 × 65.6 µm | | 15,324 | | µm² | CI | layout |
 | sensor area | bounding box, 32.1 × 49.9 µm | | 1,601 | | µm² | CI | layout |
-| Sequencer setup slack | 50 kHz clock, 5 % derate, slow and fast cell corners | 5997.95 (slow) | | 5998.86 (fast) | ns | CI | routed |
-| Sequencer hold slack | as above | 0.106 (fast) | | 0.402 (slow) | ns | CI | routed |
+| Sequencer setup slack | 50 kHz clock, 5 % derate, slow and fast cell corners | 5997.35 (slow) | | 5998.61 (fast) | ns | CI | routed |
+| Sequencer hold slack | as above | 0.102 (fast) | | 0.389 (slow) | ns | CI | routed |
 | Sequencer routing and antenna violations | after detailed routing | | 0 | | count | CI | routed |
-| Sequencer cell area | 85 cells with 17 flip-flops, without fill | | 1,557 | | µm² | `make flow` at 936a6e1 | routed |
+| Sequencer cell area | 75 cells with 20 flip-flops after synthesis, without fill | | 1,686 | | µm² | the flow in CI at fca8c39 | synthesised |
 
 Notes on the table:
 
 - The noise and resolution figures are estimates from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The resolution integrates the whole output band and divides by √10 for the ten samples of a reading.
-- At ss_cold the noise bench left the amplifier inputs 10.09 mV from vcm, just outside the 10 mV that the bench is held to at tt, so the ss_cold noise and resolution figures carry that caveat. At ff_hot the inputs were 1.85 mV from vcm.
+- The noise bench left the amplifier inputs 0.65 mV from vcm at ss_cold and 1.85 mV at ff_hot, inside the 10 mV that the bench is held to at tt.
 - The supply current is that of the transistor blocks. The sequencer is cosimulated RTL, so its cells are not in the figure.
 - What the trim leaves is a gain error, so it grows in proportion to absolute temperature. Half of the largest step at 27 °C (0.34 °C at ff_hot) becomes about 0.41 °C at 80 °C.
+- The VBE mode's figures are in [its section](#vbe-mode).
 - The mismatch row has one figure only, because the specification runs mismatch at ss_cold alone.
 
 
 ## Timing
 
-The sequencer registers its outputs on both clock edges. Each rising edge starts a one-unit half with chop high, and each falling edge starts a four-unit half with chop low, so outp − outn is +G·ΔV/2 in both halves. A frame is six clock periods (120 µs): one hold period, then the five-period rotation.
+The sequencer registers its outputs on both clock edges. Each rising edge starts a one-unit half with chop high, and each falling edge starts a four-unit half with chop low, so outp − outn is +G·ΔV/2 in both halves. A frame is six clock periods (120 µs): one hold period, then the five-period rotation. The VBE mode adds one period (see [VBE mode](#vbe-mode)).
 
 | Frame period | Clock half | steer4..steer0 | chop | hold | ADC sample read |
 |---|---|---|---|---|---|
@@ -218,17 +219,106 @@ The readings below are those of the trimmed-error bench's trim rotation at code 
 ```python
 from aster_pixel import trim
 
-readings = {"tt": 300.035949, "ss_cold": 301.964893, "ff_hot": 297.716753}
+readings = {"tt": 300.123331, "ss_cold": 302.043018, "ff_hot": 297.818045}
 for corner, reading_k in readings.items():
     code = trim.trim_code(reading_k, reference_k=300.15)
     print(f"{corner:8s} {reading_k:.3f} K  ->  trim code {code}")
 ```
 
 ```
-tt       300.036 K  ->  trim code 16
-ss_cold  301.965 K  ->  trim code 19
-ff_hot   297.717 K  ->  trim code 12
+tt       300.123 K  ->  trim code 16
+ss_cold  302.043 K  ->  trim code 19
+ff_hot   297.818 K  ->  trim code 12
 ```
+
+## VBE mode
+
+In the VBE mode the reading is a ratio of two samples of one ADC, so it does not depend on the column ADC's reference. The ΔVBE reading divides a sample by 716.7 µV/K, and 1 % of reference error is 3 K there. The mode converts VBE through a capacitor Cvbe (two Cf0 units, 0.354 pF, 0.323 of Cf at the mid code in the extraction) whose plate moves from sref to the sensor, and the amplifier, the chopper and the ADC then take the step as they take the rotation's.
+
+The mode is selected by the sequencer's input vbe_mode, which is sampled at the rising edge that starts each frame. With vbe_mode low every output and every figure is that of the six-period frame above, and Cvbe's plate stays at sref.
+
+### Frame
+
+A frame is seven clock periods (140 µs): the hold period, one VBE period, then the five-period rotation of the table above. Through the VBE period the steering keeps its two-unit hold state, so Cin sees no step, and hold is low.
+
+| Frame period | Clock half | steer4..steer0 | chop | hold | vbe | ADC sample read |
+|---|---|---|---|---|---|---|
+| 0 (hold) | high and low | 00011 | 0 | 1 | 0 | no |
+| VBE | high | 00011 | 0 | 0 | 1 | yes, s1 |
+| VBE | low | 00011 | 1 | 0 | 0 | yes, s2 |
+| 1 to 5 | as in the six-period frame | | | | 0 | yes, ten samples |
+
+The plate's upward step drives aop − aon positive, the opposite of the rotation's one-unit half, so chop is low in the VBE period's first half and high in its second. chop then changes only at the VBE period's falling edge and stays high into the rotation's first half. A change of vbe_mode in mid-frame acts at the next frame.
+
+### Reading
+
+With V_Δ the mean of the rotation's ten samples and V_B = (s1 + s2)/2, in which the reset level and the amplifier's offset cancel,
+
+    X = V_Δ / V_B,   μ = a·X / (1 + b·X),   T [K] = A·μ + B + C·μ²
+
+Cf and the ADC's reference cancel in X = (Cin/Cvbe)·ΔVBE/VBE. The trim sets a and b (below). A, B and C are design constants, together with the design's weight α and its V_Δ and V_B at the mid code, generated from the model at tt by `make vbe-design` into `aster_pixel/vbe_constants.py`:
+
+| Constant | Value | Meaning |
+|---|---|---|
+| α | 0.3313 | weight of V_Δ against V_B that makes V_B + α·V_Δ flat from −20 to 80 °C |
+| A | 810.24 K | slope of T on μ |
+| B | −14.48 K | offset of T on μ |
+| C | −87.14 K | the fixed second-order term, the curvature of VBE + α·V_Δ |
+| V_Δ, V_B at 27 °C | 0.21512 V, 0.10425 V | the design channel at tt and code 16 |
+
+The quadratic leaves at most 0.018 °C of the model's reading at tt from −20 to 80 °C.
+
+### Trim
+
+The VBE mode is trimmed from the same frame at 27 °C and 1.2 V as the code, read with an exact ADC reference (vdd/2 equals the nominal 0.6 V there), against the tester's reference temperature T₀:
+
+    a = α · V_Δ,design(T₀) / V_Δ,   b = a − (V_B − V_B,design(T₀)) / V_Δ
+
+a removes the gain error of ΔVBE (Rx's corners, Cin/Cvbe). V_B's departure from the design's is VBE's process shift, which is PTAT, so b subtracts it from VBE in proportion to V_Δ. Both are held by the imager with the die's code. `aster_pixel.trim.vbe_trim` computes them, and `aster_pixel.reading.ratio_temperature` reads a frame with them.
+
+The frames below are the trimmed bench's trim frames at code 16, 27 °C and 1.2 V, with the process and passives of each corner (CI, extracted). Run from the project root:
+
+```python
+from aster_pixel import reading, trim, vbe_constants
+
+frames = {"tt": (0.215119, 0.104260), "ss_cold": (0.216495, 0.105579), "ff_hot": (0.213467, 0.103225)}
+for corner, (v_delta, v_b) in frames.items():
+    a, b = trim.vbe_trim(v_delta, v_b, 300.15, vbe_constants)
+    kelvin = reading.ratio_temperature(v_delta, v_b, a, b, vbe_constants)
+    print(f"{corner:8s} a = {a:.6f}  b = {b:.6f}  reads {kelvin - 273.15:.3f} C")
+```
+
+```
+tt       a = 0.331323  b = 0.331292  reads 27.002 C
+ss_cold  a = 0.329217  b = 0.323094  reads 27.002 C
+ff_hot   a = 0.333887  b = 0.338704  reads 27.002 C
+```
+
+At ss_cold VBE is high (V_B 1.3 % above the design's), so b is below a and the mode reads −1.11 °C before its trim. At ff_hot VBE is low and the mode reads +0.39 °C before it. The 0.002 °C left at 27 °C is the quadratic's residual there.
+
+### Accuracy
+
+The trimmed bench reads both modes from the same two frames (CI, extracted). The VBE mode's figures are the same with the ADC's reference exact and at vdd/2, because the reference cancels in X. The ΔVBE reading with the reference at vdd/2 follows the supply, about 11 % high at 1.08 V and 9 % low at 1.32 V.
+
+| Error after trim, −20, 27 and 80 °C at 1.08 and 1.32 V (°C) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| VBE mode, ADC reference at vdd/2 (our own row, ±1.0) | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
+| ΔVBE reading, exact reference (the specification's row) | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 |
+| ΔVBE reading, ADC reference at vdd/2 | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |
+
+The VBE mode also meets its stretch row (±0.5 °C) at every corner. Its trim removes the gain error of ΔVBE that the code trim removes in steps, without the code's quantization, which is why it reads closer at ff_hot than the ΔVBE reading. The model's VBE mode agrees with the transistors within 0.033 °C at tt, −20, 27 and 80 °C (row `vbe_model_agreement`).
+
+### Resolution
+
+From the noise bench's integrated output noise (a `.noise` estimate, as for the ΔVBE reading), with V_Δ the mean of ten samples and V_B of two:
+
+| Reading | ss_cold | tt | ff_hot | Unit |
+|---|---|---|---|---|
+| One VBE-mode frame | 268 | 311 | 361 | mK rms |
+| V_B averaged over eight frames, V_Δ from one | 109 | 126 | 147 | mK rms |
+| ΔVBE reading of one frame, for comparison | 96.2 | 111.6 | 129.5 | mK rms |
+
+V_B's two samples weigh in the reading about as much as V_Δ's ten, so one frame is about 2.8 times noisier than the ΔVBE reading. The die's temperature moves slowly, so an imager may average V_B over several frames. The tt figures are CI's and the others DS.
 
 ## Curves
 
