@@ -16,7 +16,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 
 CORNERS = ("ss_cold", "tt", "ff_hot")
 SUPPLIES = (1.08, 1.2, 1.32)
-MODES = (("error_c", "trimmed_error", "delta VBE reading"), ("vbe_error_c", "vbe_trimmed_error", "VBE mode, ADC reference at vdd/2"))
+MODES = (("error_c", "trimmed_error", "ΔVBE reading"), ("vbe_error_c", "vbe_trimmed_error", "VBE mode, vdd/2 reference"))
 LIMIT_C = 1.0
 OUTPUT = Path(__file__).resolve().parent / "accuracy.png"
 

@@ -126,7 +126,7 @@ Typ is the tt corner. Min and max are the extremes over the three corners below,
 The run column names where each figure was made:
 
 - CI is the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21, whose whole table is in `doc/results.md`.
-- Sweeps is `make sweeps` at 2c274ee for tt and ff_hot and at 328909a for ss_cold, on 2026-12-21. The two commits differ only in the amplifier block's operating-point aids. The sweeps were made before the unit sources and the sensor were drawn, so their block runs took those two from their schematics.
+- Sweeps is `make sweeps` at fca8c39 on 2026-12-21, every block from its extraction, in both reading modes.
 - DS is a `signoff sim` run made for this datasheet at commit fca8c39 (one bench, one corner, `-j 1`): the noise bench at ss_cold and ff_hot and the trim bench's smallest step, on the same netlists as CI.
 
 The netlist column says what was simulated. Extracted means every block that the bench holds is simulated from its layout extraction (capacitance only), with the top level from its schematic and the top-level wire estimates. Flat means the whole macro extracted from its layout.
@@ -134,9 +134,10 @@ The netlist column says what was simulated. Extracted means every block that the
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
 | Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.01 | +0.51 (ff_hot) | °C | CI | extracted |
-| Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.19 (ss_cold) | −0.09 to −0.01 | +0.49 (ff_hot) | °C | Sweeps | model |
+| Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.18 (ss_cold) | −0.04 to +0.01 | +0.51 (ff_hot) | °C | Sweeps | model |
+| VBE mode's error after its trim, every degree | as above, the model's own VBE-mode trim | −0.11 (ff_hot) | −0.02 to +0.02 | +0.17 (ff_hot) | °C | Sweeps | model |
 | Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.017 | | −0.007 | °C | CI | model and extracted |
-| Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples (9 at −20 °C), each with its own trim | −0.34 (−20 °C) | | +0.66 (80 °C) | °C | Sweeps | model |
+| Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples, each with its own trim | −0.30 (−20 °C) | | +0.73 (80 °C) | °C | Sweeps | model |
 | Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | extracted |
 | Error before trim | code 16, each corner at its own supply and temperature | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | extracted |
 | Error before trim, whole macro | as above, on the macro's flat extraction | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | flat |
@@ -344,20 +345,22 @@ The amp_core layout (`doc/plot_layout.py`). The MIM array for Cin and both feedb
 
 The lines are the model after its own trim at 27 °C and 1.2 V, at every degree from −20 to 80 °C, and
 the points are the transistor channel after its trim, read at −20, 27 and 80 °C (`doc/plot_accuracy.py`).
-In every sweep and every transistor run the model and the transistors picked the same code, 16 at tt,
-19 at ss_cold and 12 at ff_hot. At the three temperatures of the specification the model bench puts the
-model within 0.003 °C of the transistors at tt, and within 0.01 °C at the worst points of the other
-corners (`doc/runs.md`).
+The upper row is the specification's ΔVBE reading with an exact ADC reference, the lower row the VBE mode
+with the reference at vdd/2. In every sweep and every transistor run the model and the transistors picked
+the same code, 16 at tt, 19 at ss_cold and 12 at ff_hot. At the three temperatures of the specification
+the model bench puts the model within 0.017 °C of the transistors at tt in the ΔVBE reading and within
+0.033 °C in the VBE mode.
 
 ![Error after trim](accuracy.png)
 
-The error after trim is set by two causes. The curvature that Rx leaves follows the rppd corner, so it
-reaches about +0.27 °C at 80 °C with wcs passives and −0.28 °C with bcs passives. And the trim leaves
-up to half a step at 27 °C, which scales with absolute temperature. At ff_hot the picked code leaves
-+0.28 °C at 27 °C, so the two add to +0.49 °C at −20 °C. The supply moves the reading by less than
-0.02 °C between 1.08 and 1.32 V.
+The ΔVBE reading's error after trim is set by two causes. The curvature that Rx leaves follows the rppd
+corner, so it reaches about +0.29 °C at 80 °C with wcs passives and −0.25 °C with bcs passives. And the
+trim leaves up to half a step at 27 °C, which scales with absolute temperature. At ff_hot the picked
+code leaves +0.34 °C at 27 °C, so the two add to +0.51 °C at −20 °C. The VBE mode's trim is continuous,
+so it leaves nothing at 27 °C, and its worst point is +0.17 °C at ff_hot and −20 °C. The supply moves
+either reading by up to about 0.02 °C between 1.08 and 1.32 V, with an exact reference.
 
 The model's sweeps outside CI also give the error at 27 °C at every code, 0.61 to 0.71 °C a step, and
-the error after trim of mismatch samples at ss_cold and 1.08 V, −0.34 to +0.19 °C at −20 °C (nine of
-ten samples, see `doc/runs.md`) and −0.02 to +0.66 °C at 80 °C (ten samples). Each of the model's block
-runs draws its own mismatch, so those samples are not the ones that the transistor channel draws.
+the error after trim of mismatch samples at ss_cold and 1.08 V, −0.30 to +0.11 °C at −20 °C and −0.04
+to +0.73 °C at 80 °C (ten samples each, see `doc/runs.md`). Each of the model's block runs draws its own
+mismatch, so those samples are not the ones that the transistor channel draws.

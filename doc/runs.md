@@ -332,6 +332,25 @@ codes 18 to 21. One sample at −20 °C is missing: its open-loop gain run fell 
 of the model draws its own mismatch, so these samples are the model's alone and not the transistor
 channel's.
 
+The sweeps were run again at fca8c39 on 2026-12-21 (`make sweeps SWEEP_CORES=8`, SIGNOFF PASS on every
+row of `sweeps/sweeps.toml`), with every block from its extraction and both reading modes. The model
+picked the transistors' code at every corner (16, 19 and 12). Figures in °C, from the model, ΔVBE reading
+and then the VBE mode with its own trim:
+
+| Corner | 1.08 V | 1.2 V | 1.32 V |
+|---|---|---|---|
+| tt, ΔVBE | −0.037 to +0.002 | −0.030 to +0.006 | −0.031 to +0.006 |
+| tt, VBE mode | −0.019 to +0.018 | −0.018 to +0.017 | −0.020 to +0.014 |
+| ss_cold, ΔVBE | −0.180 to +0.202 | −0.176 to +0.211 | −0.175 to +0.213 |
+| ss_cold, VBE mode | −0.096 to +0.158 | −0.093 to +0.159 | −0.093 to +0.157 |
+| ff_hot, ΔVBE | +0.092 to +0.513 | +0.093 to +0.513 | +0.076 to +0.508 |
+| ff_hot, VBE mode | −0.087 to +0.172 | −0.092 to +0.168 | −0.105 to +0.164 |
+
+A code step at 27 °C is 0.61 to 0.71 °C at every corner. All ten mismatch samples finished at both
+temperatures this time: −0.30 to +0.11 °C at −20 °C and −0.04 to +0.73 °C at 80 °C, with codes 18 to 20.
+The same run regenerated the VBE mode's design constants at tt, equal to the committed ones to every
+digit.
+
 ## Simulation time
 
 One channel transient at tt on one thread, `signoff sim signoff/aster_pixel.toml channel --corner tt
