@@ -211,11 +211,15 @@ def delta_level_v(parameters, code):
     return reading_k(parameters, code) * reading.volts_per_kelvin()
 
 
+def plate_factor(parameters, code):
+    """A beta / (1 + A beta) . G_vbe, the amplifier's share of V_B."""
+    loop = loop_term(number(parameters, "open_loop_gain_db"), feedback_factor(matrix(parameters, code)))
+    return loop * vbe_gain(parameters, code)
+
+
 def vbe_level_v(parameters, code):
     """V_B: the mean of the VBE period's two demodulated samples."""
-    capacitance = matrix(parameters, code)
-    loop = loop_term(number(parameters, "open_loop_gain_db"), feedback_factor(capacitance))
-    return loop * vbe_gain(parameters, code) * number(parameters, "vbe_hold_v") / 2
+    return plate_factor(parameters, code) * number(parameters, "vbe_hold_v") / 2
 
 
 def vbe_reading_k(parameters_at_trim, parameters, code, design):

@@ -29,13 +29,6 @@ def amplifier_factor(parameters, code):
     return factor["gain"] * factor["loop"] * factor["droop"], factor["offset_k"]
 
 
-def plate_factor(parameters, code):
-    """A beta / (1 + A beta) . G_vbe, the amplifier's share of V_B."""
-    capacitance = model.matrix(parameters, code)
-    loop = model.loop_term(model.number(parameters, "open_loop_gain_db"), model.feedback_factor(capacitance))
-    return loop * model.vbe_gain(parameters, code)
-
-
 def sensor_kelvin(sensor):
     """n_eff . T . ln r / ln 4: the sensor step in kelvin at the nominal channel gain."""
     return sensor["step_units_v"] / reading.volts_per_kelvin(gain=1)
@@ -47,7 +40,7 @@ def amplifier_fits(blocks, vdd, code):
     for temp_c in AMPLIFIER_TEMPERATURES:
         parameters = blocks.parameters(temp_c, vdd, code, f"amplifier_{temp_c:g}")
         amplifier.append(amplifier_factor(parameters, code))
-        plate.append(plate_factor(parameters, code))
+        plate.append(model.plate_factor(parameters, code))
     return (np.polyfit(AMPLIFIER_TEMPERATURES, [gain for gain, _ in amplifier], 2),
             np.polyfit(AMPLIFIER_TEMPERATURES, [offset for _, offset in amplifier], 2),
             np.polyfit(AMPLIFIER_TEMPERATURES, plate, 2))

@@ -2,6 +2,8 @@
 
 import math
 
+import numpy as np
+
 MID_CODE = 16
 CODES = 32
 BASE_UNITS = 1 / 0.0023  # Cf0 in units of the smallest MIM, Cu
@@ -26,7 +28,6 @@ def trim_code(reading_k, reference_k, code=MID_CODE):
     return min(CODES - 1, max(0, round(wanted)))
 
 
-
 def vbe_trim(v_delta, v_b, reference_k, design):
     """Weight a and correction b of the VBE mode from one frame at the mid code against a reference.
 
@@ -37,15 +38,7 @@ def vbe_trim(v_delta, v_b, reference_k, design):
     for name, value in (("V_delta", v_delta), ("V_B", v_b), ("reference", reference_k)):
         if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) or value <= 0:
             raise ValueError(f"the {name} must be a positive number, not {value!r}")
-    gain = design_level(design.DELTA_FIT, reference_k) / v_delta
-    shift = (v_b - design_level(design.VBE_FIT, reference_k)) / v_delta
+    gain = np.polyval(design.DELTA_FIT, reference_k) / v_delta
+    shift = (v_b - np.polyval(design.VBE_FIT, reference_k)) / v_delta
     weight = design.ALPHA * gain
-    return weight, weight - shift
-
-
-def design_level(coefficients, temp_k):
-    """A level of the design channel at tt and the mid code, from its polynomial in kelvin."""
-    value = 0.0
-    for coefficient in coefficients:
-        value = value * temp_k + coefficient
-    return value
+    return float(weight), float(weight - shift)

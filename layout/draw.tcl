@@ -31,9 +31,9 @@ proc draw::via3 {x y} {
     via 3 $x $y
 }
 
-# Via stack from x,y on metal1 up to the given metal (2 to 5)
-proc draw::stack {x y top} {
-    for {set level 1} {$level < $top} {incr level} {
+# Via stack from x,y on the bottom metal (metal1 unless given) up to the given metal (2 to 5)
+proc draw::stack {x y top {bottom 1}} {
+    for {set level $bottom} {$level < $top} {incr level} {
         via $level $x $y
     }
 }
@@ -352,9 +352,7 @@ proc draw::antenna_diode {net x y top tie} {
     lassign $diode definition cx cy
     getcell $definition child ${cx}um ${cy}um parent [snap $x]um [snap $y]um
     identify antenna_$net
-    for {set level 2} {$level < $top} {incr level} {
-        via $level $x $y
-    }
+    stack $x $y $top 2
 
     # The ring's Metal1 strap is as wide as the via pads, to avoid notches under M1.b.
     lassign $tie tx ty level
