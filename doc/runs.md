@@ -533,3 +533,8 @@ trimmed bench. On this machine
 the channel at tt on one thread (`signoff sim signoff/aster_pixel.toml channel --corner tt -j 1`, with
 other work beside it) took 43 s with Cvbe drawn and no antenna diodes (bbfdb0b) and 49 to 59 s with the
 dpantenna diodes (e416e8f and b54f370). The CI time stays under 30 minutes with 5.5 minutes to spare.
+
+A further clean-clone `.ci/run` at commit 6a5bcbb, after the model's share of V_B, the design levels and
+the antenna diode's via stack were each put in one place (every GDS unchanged), took 1437 s (23 minutes
+57 s) with SIGNOFF PASS for all five configurations, and gave all 149 figures of the channel's
+configuration in `spec/values.csv` equal to those of fca8c39.
