@@ -5,9 +5,9 @@ The plan was reviewed twice before design work, each time from the requirements 
 alone. Each finding below is a failing case worked from the plan's own figures, with the fix that
 the design carries and the test or run that covers it. R1 to R8 come from the first review, S1 to
 S4 from the second, D1 to D6 from the review of the layout plan, E1 to E3 from the review of
-the drawn core and of the plan past the specification, and E4 to E6 and F1 to F3 from the review of
-the drawn macro and of the VBE path. Severity is high where the channel would
-miss a binding row, medium where it would eat a budget line, low otherwise.
+the drawn core and of the plan past the specification, E4 to E6 and F1 to F3 from the review of the
+drawn macro and of the VBE path, and G1 from a review of the datasheet. Severity is high where the
+channel would miss a binding row, medium where it would eat a budget line, low otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -234,3 +234,9 @@ miss a binding row, medium where it would eat a budget line, low otherwise.
        VBE mode and the vdd/2 reference from the same samples.
      - The CI time by bench, and the recorded runs of the ΔVBE reading with ``vbe_mode`` high
        and low, in ``doc/runs.md``.
+   * - G1
+     - The datasheet bounded the trim's remainder by half a step, though ``trim_code`` assumes the
+       nominal Cf0; gave ff_hot code 12, at the 12/13 rounding boundary; never forbade a clock pause.
+     - low
+     - Datasheet corrected.
+     - No test.

@@ -34,13 +34,13 @@ The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21 (24 minutes 27 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations). The pending list holds two rows: the kit's antenna deck, which signoff does not run on an analog block and `make antenna` runs instead (clean on every drawn cell and the macro), and design review E1, which is open. Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run.
+The figures below come from the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21 (24 minutes 27 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations). The pending list holds two rows: the kit's antenna deck, which signoff does not run on an analog block and `make antenna` runs instead (clean on every drawn cell and the macro), and design review E1, which is open. Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13, so a die there can take either code, and the figures after trim there are for code 12.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | Untrimmed error at the mid code (%) | ±3 | −0.009 | +0.58 | −0.85 |
 | Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.009 | +0.58 | −0.85 |
-| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 |
+| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
 | Mismatch samples within ±1.5 °C after their own trim, 1.08 V, −20 and 80 °C (share) | ≥ 0.9 | | 1.0 at both | |
 | Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.58 and 3.13 | 3.69 and 3.23 |
 | Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.68 | 0.67 | 0.69 |
@@ -51,7 +51,7 @@ The figures below come from the clean-clone run of `.ci/run` at commit fca8c39 o
 | Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 111.6 | | |
 | Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.2 | | |
 | Residual offset after a rotation, stretch (µV) | ±20 | +0.38 | −0.25 | −0.29 |
-| Error after trim, stretch (°C) | ±0.5 | met | met | missed, +0.515 and +0.504 at −20 °C |
+| Error after trim, stretch (°C) | ±0.5 | met | met | missed at code 12, +0.515 and +0.504 at −20 °C |
 | VBE mode, error after its trim with the ADC reference at vdd/2, the points of the row above (°C) | our own, ±1.0 | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
 | VBE mode, the same, stretch (°C) | our own, ±0.5 | met | met | met |
 | ΔVBE reading with the ADC reference at vdd/2, the same points and frames (°C) | printed | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |

@@ -133,8 +133,8 @@ The netlist column says what was simulated. Extracted means every block that the
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.01 | +0.51 (ff_hot) | °C | CI | extracted |
-| Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.18 (ss_cold) | −0.04 to +0.01 | +0.51 (ff_hot) | °C | Sweeps | model |
+| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.01 | +0.51 (ff_hot, code 12, see notes) | °C | CI | extracted |
+| Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.18 (ss_cold) | −0.04 to +0.01 | +0.51 (ff_hot, code 12, see notes) | °C | Sweeps | model |
 | VBE mode's error after its trim, every degree | as above, the model's own VBE-mode trim | −0.11 (ff_hot) | −0.02 to +0.02 | +0.17 (ff_hot) | °C | Sweeps | model |
 | Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.017 | | −0.007 | °C | CI | model and extracted |
 | Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples, each with its own trim | −0.30 (−20 °C) | | +0.73 (80 °C) | °C | Sweeps | model |
@@ -171,7 +171,8 @@ Notes on the table:
 - The noise and resolution figures are estimates from `.noise` in the one-unit state with the chopper static, because ngspice has no periodic noise analysis and its devices are silent in transient. The resolution integrates the whole output band and divides by √10 for the ten samples of a reading.
 - The noise bench left the amplifier inputs 0.65 mV from vcm at ss_cold and 1.85 mV at ff_hot, inside the 10 mV that the bench is held to at tt.
 - The supply current is that of the transistor blocks. The sequencer is cosimulated RTL, so its cells are not in the figure.
-- What the trim leaves is a gain error, so it grows in proportion to absolute temperature. Half of the largest step at 27 °C (0.34 °C at ff_hot) becomes about 0.41 °C at 80 °C.
+- What the trim leaves is a gain error, so it grows in proportion to absolute temperature. The nearest code leaves at most half of the largest step at 27 °C (0.34 °C at ff_hot), which becomes about 0.41 °C at 80 °C. The trim procedure can pick the code next to the nearest one and leave more (see [Trim procedure](#trim-procedure)).
+- At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13, so a die there can take either code. The ff_hot figures of both error-after-trim rows are for code 12.
 - The VBE mode's figures are in [its section](#vbe-mode).
 - The mismatch row has one figure only, because the specification runs mismatch at ss_cold alone.
 
@@ -202,6 +203,7 @@ After period 5 the next rising edge starts period 0 again. While hold is high, t
 - The first rising edge after rst_n rises starts a hold period, and hold falls at the second rising edge. The first reading is complete 120 µs after the first rising edge.
 - Each sample is taken 0.5 µs before the clock edge that ends its half period.
 - Apart from reset, hold changes at rising clock edges only.
+- The clock must run without a pause from a frame's hold period to the end of its rotation, and a frame in which the clock stopped must be discarded. While hold is low the amplifier's inputs float and drift on gate leakage, and the sequencer keeps its last outputs while the clock stands, so a pause spoils the frame's later samples. The next hold period resets the amplifier.
 
 The table follows `rtl/sequencer.sv`, and the sequencer's self-checking bench checks every output on every edge. The waveform of one frame at tt is among the curves below.
 
@@ -213,7 +215,7 @@ The gain trim needs one reading at a known temperature near 27 °C:
 2. Take one reading, the mean of the ten samples of a rotation divided by 716.7 µV/K.
 3. Pass the reading and the reference temperature to `aster_pixel.trim.trim_code`, and hold the code it returns on trim0 to trim4.
 
-The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The code is rounded to the nearest step, so up to half a step (about 0.34 °C) is left at the trim temperature.
+The procedure picks the code whose feedback capacitance scales the gain by reference/reading. The reading's divisor stays at the nominal gain for every code. A reading that is high needs a larger Cf, so the code rises. The procedure assumes the nominal ratio of Cf0 to the trim unit, 434.8 units (1/0.0023), which the drawn array does not match: the trim ranges in CI put Cf0 (16/range up, or 15/range down − 31, in trim units) near 441.2 units at tt, 447.5 at ss_cold and 433.7 at ff_hot. The computed code then departs from the exact one by about (Cf0 − 434.8)·(reading/reference − 1) codes, about 13·(reading/reference − 1) at ss_cold. For a reading far from the reference it can pick the code next to the nearest one, and then more than half a step is left at the trim temperature. The nearest code would leave at most half of the largest step, 0.34 °C.
 
 The readings below are those of the trimmed-error bench's trim rotation at code 16, 27 °C and 1.2 V, with the process and passives of each corner (CI runs, extracted). Run from the project root:
 
@@ -231,6 +233,8 @@ tt       300.123 K  ->  trim code 16
 ss_cold  302.043 K  ->  trim code 19
 ff_hot   297.818 K  ->  trim code 12
 ```
+
+At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13. `trim_code` maps it to 12.4977 before rounding, 0.0023 of a code or 1.5 mK of reading below the boundary at 297.8196 K, far less than one reading's noise (129.5 mK rms at ff_hot). A die at ff_hot can therefore take either code, depending on the reference's error and on noise. A die at code 13 reads lower by one trim step, which scales with absolute temperature. The ff_hot figures in this datasheet are for code 12, and none was taken at code 13.
 
 ## VBE mode
 
@@ -304,7 +308,7 @@ The trimmed bench reads both modes from the same two frames (CI, extracted). The
 | Error after trim, −20, 27 and 80 °C at 1.08 and 1.32 V (°C) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | VBE mode, ADC reference at vdd/2 (our own row, ±1.0) | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
-| ΔVBE reading, exact reference (the specification's row) | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 |
+| ΔVBE reading, exact reference (the specification's row) | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
 | ΔVBE reading, ADC reference at vdd/2 | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |
 
 The VBE mode also meets its stretch row (±0.5 °C) at every corner. Its trim removes the gain error of ΔVBE that the code trim removes in steps, without the code's quantization, which is why it reads closer at ff_hot than the ΔVBE reading. The model's VBE mode agrees with the transistors within 0.033 °C at tt, −20, 27 and 80 °C (row `vbe_model_agreement`).
@@ -347,7 +351,9 @@ The lines are the model after its own trim at 27 °C and 1.2 V, at every degree 
 the points are the transistor channel after its trim, read at −20, 27 and 80 °C (`doc/plot_accuracy.py`).
 The upper row is the specification's ΔVBE reading with an exact ADC reference, the lower row the VBE mode
 with the reference at vdd/2. In every sweep and every transistor run the model and the transistors picked
-the same code, 16 at tt, 19 at ss_cold and 12 at ff_hot. At the three temperatures of the specification
+the same code, 16 at tt, 19 at ss_cold and 12 at ff_hot. At ff_hot the trim reading lies at the rounding
+boundary between codes 12 and 13, so a die there can take either code, and the ff_hot figures are for
+code 12. At the three temperatures of the specification
 the model bench puts the model within 0.017 °C of the transistors at tt in the ΔVBE reading and within
 0.033 °C in the VBE mode.
 
@@ -355,8 +361,8 @@ the model bench puts the model within 0.017 °C of the transistors at tt in the 
 
 The ΔVBE reading's error after trim is set by two causes. The curvature that Rx leaves follows the rppd
 corner, so it reaches about +0.29 °C at 80 °C with wcs passives and −0.25 °C with bcs passives. And the
-trim leaves up to half a step at 27 °C, which scales with absolute temperature. At ff_hot the picked
-code leaves +0.34 °C at 27 °C, so the two add to +0.51 °C at −20 °C. The VBE mode's trim is continuous,
+code leaves a step's remainder at 27 °C, which scales with absolute temperature. At ff_hot code 12
+leaves +0.34 °C at 27 °C, so the two add to +0.51 °C at −20 °C. The VBE mode's trim is continuous,
 so it leaves nothing at 27 °C, and its worst point is +0.17 °C at ff_hot and −20 °C. The supply moves
 either reading by up to about 0.02 °C between 1.08 and 1.32 V, with an exact reference.
 

@@ -76,7 +76,7 @@ Each failure met while building the channel, with its cause and its fix.
 - **Drift bench without a value once the blocks were drawn.** With the extracted sensor (self-heating on) and the rotations at reltol 1e-4, Newton and gmin stepping failed, and the 10 µs transient fallback stopped with a time step too small at tt and ff_hot. The pseudo-resistor wells carry only femtoamperes, and with the outputs free gmin stepping ran into a state with both outputs at 0 V. The wells and both OTA outputs are now held at vcm while the operating point is found (`.ic`), which dynamic gmin stepping solves at every corner.
 - **Channel transient stalled at the first edge after hold.** The antenna diodes on the control inputs were the kit's n+ dantenna to vss. Its model (darea) has a 0.7 µs transit time behind about 1 MΩ of series resistance, and a control net that undershoots vss slightly at a logic edge forward-biases it, after which ngspice either stops with a time step too small at the diode's internal node or crawls. On the layout at 706af4f the extracted channel at tt (`signoff sim ... channel --corner tt -j 1`) gave no reading within 7 minutes and was stopped. The same deck run to 31 µs took about 20 s with every diode line of the extraction commented out and did not finish in 5 minutes with them in, in either reading mode, and it ran at full speed with the diodes turned into dpantenna. A deck of one dantenna fed through 1 kΩ from a source that dips to −0.2 V for 10 ns (gear, reltol 1e-4, vntol 1e-8, KLU) stopped with a time step too small at its internal node, although other variants of that deck ran clean. Every antenna diode is now the kit's dpantenna, with its anode on the control net and its cathode on an n-well ring tied to vdd, so an undershoot reverse-biases it, and its model has a 1 ps transit time. The antenna deck counts it like the n+ diode. The same run now takes 49 s and reads −0.009 %.
 - **A mismatch sample found no operating point with Cvbe in the array.** In the clean-clone run at c2bfb95, sample 4 of the trimmed bench at ss_cold, 80 °C and 1.08 V failed in its reading run: dynamic and true gmin stepping, source stepping (singular at Cvbe's plates vbep and vben) and ngspice's own transient fallback all failed, the last at the sensor npn. A transient operating point from the start (`optran 0 0 0 100n 50u 0`) still failed with the plates free, and converged with them held at sref by `.ic` until the first time point, where they sit in every frame until vbe rises. The channel's operating-point include now holds them, and the trimmed bench runs a frame again from a transient operating point where the stepping methods fail, keeping the first log and printing how many of its two runs needed it (`transient_operating_points`). The sample then read +0.087 °C, and the channel at tt moved by 0.00006 % with the hold.
-- **Trimmed stretch row missed at ff_hot, −20 °C and 1.08 V (not mended).** The 27 °C reading at ff_hot and code 16 went from 297.717 K before Cvbe to 297.82 K with Cvbe, the antenna diodes and the lowered vbep line, still code 12 but with a larger remainder, so the error at −20 °C grew from +0.43 °C to +0.515 °C, 0.015 °C outside the stretch row's ±0.5 °C. The binding row holds. A stepped trim leaves up to half a step wherever the 27 °C reading falls, and we left the design as it is (`doc/runs.md`, section on the VBE mode).
+- **Trimmed stretch row missed at ff_hot, −20 °C and 1.08 V (not mended).** The 27 °C reading at ff_hot and code 16 went from 297.717 K before Cvbe to 297.82 K with Cvbe, the antenna diodes and the lowered vbep line, still code 12 but with a larger remainder, so the error at −20 °C grew from +0.43 °C to +0.515 °C, 0.015 °C outside the stretch row's ±0.5 °C. The binding row holds. The nearest code leaves up to half a step wherever the 27 °C reading falls, and we left the design as it is (`doc/runs.md`, section on the VBE mode).
 
 ## Sequencer cosimulation
 
