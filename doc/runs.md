@@ -538,3 +538,53 @@ A further clean-clone `.ci/run` at commit 6a5bcbb, after the model's share of V_
 the antenna diode's via stack were each put in one place (every GDS unchanged), took 1437 s (23 minutes
 57 s) with SIGNOFF PASS for all five configurations, and gave all 149 figures of the channel's
 configuration in `spec/values.csv` equal to those of fca8c39.
+
+### The datasheet's trim and timing statements
+
+The clean-clone `.ci/run` at commit f9f8df7, which changed documents alone (empty HOME, 8 cores,
+nothing else running, 2026-12-21), took 567 s (9 minutes 27 s) with SIGNOFF PASS for all five
+configurations, the channel's spec check 517 s of it. `python3 doc/results.py` on that run gave every
+figure of `doc/results.md` equal to fca8c39's. No row, corner, point or sample was dropped; the runs
+were as many as at fca8c39 in every bench, and together they took 0.41 of their time there (the
+simulations 0.3 to 0.5 each), so the difference is this machine's. The split by bench, from `python3 doc/run_times.py` on the run's folders:
+
+| Configuration | Bench or fault | Runs | Run time (s) | Longest run (s) |
+|---|---|---|---|---|
+| aster_pixel | trimmed | 38 | 2324 | 76 |
+| aster_pixel | stability | 3 | 294 | 157 |
+| aster_pixel | startup | 3 | 230 | 79 |
+| aster_pixel | model | 3 | 229 | 87 |
+| aster_pixel | bias_step | 3 | 228 | 89 |
+| aster_pixel | offset | 3 | 138 | 46 |
+| aster_pixel | drift | 3 | 134 | 49 |
+| aster_pixel | channel | 3 | 93 | 32 |
+| aster_pixel | flow | 1 | 64 | 64 |
+| aster_pixel | r7_ota_gain | 3 | 45 | 16 |
+| aster_pixel | fault steering_polarity | 5 | 42 | 21 |
+| aster_pixel | noise | 1 | 12 | 12 |
+| aster_pixel | r5_pseudo_resistor | 1 | 10 | 10 |
+| aster_pixel | trim | 3 | 10 | 3 |
+| aster_pixel | seq_chopper | 3 | 7 | 3 |
+| aster_pixel | bias_ratio | 3 | 4 | 2 |
+| aster_pixel | fault rx_length | 5 | 3 | 2 |
+| aster_pixel | cells | 3 | 3 | 1 |
+| aster_pixel | seq_cosim_check | 3 | 2 | 1 |
+| aster_pixel | r1_ideality | 3 | 1 | 0 |
+| aster_pixel | fault hold_early | 2 | 1 | 1 |
+| aster_pixel | fault vbe_chop_order | 2 | 1 | 1 |
+| aster_pixel | sequencer | 1 | 0 | 0 |
+| amp_core | stability | 3 | 383 | 185 |
+| amp_core | drc | 1 | 23 | 23 |
+| amp_core | fault cin_top_plate | 2 | 18 | 17 |
+| amp_core | cells | 1 | 2 | 2 |
+| unit_sources | bias_ratio | 3 | 17 | 8 |
+| unit_sources | drc | 1 | 15 | 15 |
+| unit_sources | cells | 1 | 1 | 1 |
+| sensor | drc | 1 | 12 | 12 |
+| sensor | r1_ideality | 3 | 10 | 5 |
+| sensor | fault rx_length | 5 | 5 | 3 |
+| sensor | cells | 1 | 1 | 1 |
+| macro | channel | 3 | 91 | 33 |
+| macro | drc | 1 | 40 | 40 |
+| macro | cells | 1 | 4 | 4 |
+| all | | | 4497 | |
