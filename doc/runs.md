@@ -546,7 +546,8 @@ nothing else running, 2026-12-21), took 567 s (9 minutes 27 s) with SIGNOFF PASS
 configurations, the channel's spec check 517 s of it. `python3 doc/results.py` on that run gave every
 figure of `doc/results.md` equal to fca8c39's. No row, corner, point or sample was dropped; the runs
 were as many as at fca8c39 in every bench, and together they took 0.41 of their time there (the
-simulations 0.3 to 0.5 each), so the difference is this machine's. The split by bench, from `python3 doc/run_times.py` on the run's folders:
+simulations 0.3 to 0.5 each), so the difference is this machine's. The split by bench, from
+`python3 doc/run_times.py` on the run's folders:
 
 | Configuration | Bench or fault | Runs | Run time (s) | Longest run (s) |
 |---|---|---|---|---|
