@@ -448,17 +448,20 @@ proc draw_amp_caps {} {
     }
 
     # Metal5 on vss: a column in the slot beside each end unit, so that the end units
-    # see a neighbour as the others do, and strips between the rows over the risers
+    # see a neighbour as the others do, and strips between the rows over the risers.
+    # The strips stand 0.24 um off the 2.35 um unit plates, the space beside a line
+    # wider than 0.39 um over a run of more than 1 um (Mn.e).
+    set strip [expr {1.175 + 0.24}]
     set shield_x0 [expr {$xmid - 8.5 * $tpx - 1.175}]
     set shield_x1 [expr {$xmid + 8.5 * $tpx + 1.175}]
     foreach x [list $shield_x0 [expr {$shield_x1 - 2.35}]] {
         caps_rect m5 $x [expr {$ring_top - 0.5}] [expr {$x + 2.35}] [expr {$yt(0) + 1.915}]
     }
     for {set r 0} {$r < 3} {incr r} {
-        caps_rect m5 $shield_x0 [expr {$yt([expr {$r + 1}]) + 1.385}] $shield_x1 [expr {$yt($r) - 1.385}]
+        caps_rect m5 $shield_x0 [expr {$yt([expr {$r + 1}]) + $strip}] $shield_x1 [expr {$yt($r) - $strip}]
     }
-    caps_rect m5 $shield_x0 [expr {$ring_top - 0.5}] $shield_x1 [expr {$yt(3) - 1.385}]
-    caps_rect m5 $shield_x0 [expr {$yt(0) + 1.385}] $shield_x1 [expr {$yt(0) + 1.915}]
+    caps_rect m5 $shield_x0 [expr {$ring_top - 0.5}] $shield_x1 [expr {$yt(3) - $strip}]
+    caps_rect m5 $shield_x0 [expr {$yt(0) + $strip}] $shield_x1 [expr {$yt(0) + 1.915}]
 
     # INP AND INN LINES
     set west [expr {$x0 + 0.7}]

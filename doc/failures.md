@@ -53,6 +53,7 @@ Each failure met while building the channel, with its cause and its fix.
 - **Well spacing.** Separate n-wells on different nets (the pseudo-resistor wells, neighbouring PMOS wells) need 3.2 µm of p-well between them in the kit's deck (NW.b1), and were drawn closer.
 - **Bottom rails of the core.** The first rails stopped at the stub centres and left 0.1 µm Metal4 notches against the via pads (M4.b). The rails now run over the full stub widths.
 - **Unit sources extracted with less headroom than the schematic.** The 32/8 µm sources are drawn as two 16 µm fingers and the cascodes as three, and the kit's model gives two fingers a |VGS| 39 mV lower than one 32 µm finger at 1 µA. The extraction left 117 mV across the cascode at ss_cold and the unit output resistance fell to 0.44 GΩ at 0.75 V on the sensor. The schematic now carries the finger counts (`ng`), and the cascode bias copy went from 4 to 3 µm, which gives 3.6 GΩ at 0.70 V and 1.26 GΩ at 0.75 V.
+- **Metal5 strips 0.21 µm from the trim units.** The vss strips between the trim rows stood 0.21 µm from the 2.35 µm Metal5 plates of the trim units along their whole sides, 128 places in amp_core and so in the macro, where Mn.e asks 0.24 µm beside a line wider than 0.39 µm over a run of more than 1 µm. Neither signoff's DRC nor the kit's deck run alone (`run_drc.py`, default tables) reported them. The strips now stand 0.24 µm from the plates.
 - **Spacing at the unit drivers.** On 0.5 µm strips the drain via of the driver NMOS sat 0.17 µm from the lower gate via (M2.b). The driver drain vias moved 0.07 µm up. The same shift on every short strip then put the cascode diode's pad 0.16 µm from its upper gate bar (M1.b), so it applies to the driver NMOS alone.
 - **Bias-output sources apart in LVS.** Each of the five drawn bias-output sources fed only its own cascode, while the schematic's m=5 pair shares one drain. A line between the rows now joins the five drains.
 - **Unit 0 shorted to vdd.** A floating-point comparison of a terminal's x with its column centre drew unit 0's drain strip as a vdd strip. Strips are now picked by their index.
