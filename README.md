@@ -34,36 +34,36 @@ The whole macro is drawn, 432.0 × 292.0 µm (126,122 µm²), by `make layout` (
 
 ## Results
 
-The figures below come from the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21 (24 minutes 27 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations). The pending list holds two rows: the kit's antenna deck, which signoff does not run on an analog block and `make antenna` runs instead (clean on every drawn cell and the macro), and design review E1, which is open. Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13, so a die there can take either code, and the figures after trim there are for code 12.
+The figures below come from the clean-clone run of `.ci/run` at commit afeca4d on 2026-12-24 (9 minutes 45 s on 8 cores with an empty HOME, verdict SIGNOFF PASS for all five configurations). The pending list holds two rows: the kit's antenna deck, which signoff does not run on an analog block and `make antenna` runs instead (clean on every drawn cell and the macro), and design review E1, which is open. Every bench simulates the unit sources, the sensor and amp_core from their layout extractions (capacitance only), and the top level from its schematic with wire estimates taken from the drawn macro's extraction. The macro's own configuration runs the channel on its flat extraction. `doc/results.md` holds the whole table with the rows of our own, made by `doc/results.py` from that run. At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13, so a die there can take either code, and the figures after trim there are for code 12.
 
 | Figure | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
-| Untrimmed error at the mid code (%) | ±3 | −0.009 | +0.58 | −0.85 |
-| Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.009 | +0.58 | −0.85 |
-| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
+| Untrimmed error at the mid code (%) | ±3 | −0.008 | +0.58 | −0.85 |
+| Untrimmed error at the mid code, whole macro extracted flat (%) | ±3 | −0.008 | +0.58 | −0.85 |
+| Error after a 27 °C trim, at −20, 27 and 80 °C and 1.08 and 1.32 V (°C) | ±1.0 | −0.03 to +0.005 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
 | Mismatch samples within ±1.5 °C after their own trim, 1.08 V, −20 and 80 °C (share) | ≥ 0.9 | | 1.0 at both | |
 | Trim range up and down (%) | ≥ 3 and ≥ 3 | 3.63 and 3.18 | 3.58 and 3.13 | 3.69 and 3.23 |
 | Largest trim step at 27 °C (°C) | ≤ 0.8 | 0.68 | 0.67 | 0.69 |
 | Differential phase margin, the lower of hold open and closed (°) | ≥ 55 | 86.4 | 91.1 | 83.5 |
 | Common-mode phase margin, the lower of hold open and closed (°) | ≥ 55 | 67.7 | 68.8 | 66.4 |
-| Start-up after the supply ramp (µs) | ≤ 50 | 9.4 | 11.0 | 8.3 |
+| Start-up after the supply ramp (µs) | ≤ 50 | 9.3 | 11.0 | 8.3 |
 | Input-referred noise at 50 kHz, estimate from `.noise` (nV/√Hz) | ≤ 40 | 33.3 | | |
 | Resolution of one reading, estimate from `.noise` over the whole output band (mK rms) | our own, ≤ 150 | 111.6 | | |
 | Supply current at 1.2 V, 27 °C (µA) | ≤ 170 | 127.2 | | |
-| Residual offset after a rotation, stretch (µV) | ±20 | +0.38 | −0.25 | −0.29 |
-| Error after trim, stretch (°C) | ±0.5 | met | met | missed at code 12, +0.515 and +0.504 at −20 °C |
-| VBE mode, error after its trim with the ADC reference at vdd/2, the points of the row above (°C) | our own, ±1.0 | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
+| Residual offset after a rotation, stretch (µV) | ±20 | −0.12 | −0.19 | −0.22 |
+| Error after trim, stretch (°C) | ±0.5 | met | met | missed at code 12, +0.514 and +0.506 at −20 °C |
+| VBE mode, error after its trim with the ADC reference at vdd/2, the points of the row above (°C) | our own, ±1.0 | −0.003 to +0.046 | −0.11 to +0.18 | −0.09 to +0.14 |
 | VBE mode, the same, stretch (°C) | our own, ±0.5 | met | met | met |
 | ΔVBE reading with the ADC reference at vdd/2, the same points and frames (°C) | printed | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |
-| VBE mode before its trim, 27 °C and 1.2 V (°C) | our own, ±2 | −0.009 | | |
+| VBE mode before its trim, 27 °C and 1.2 V (°C) | our own, ±2 | −0.005 | | |
 | Resolution of one VBE-mode frame, and with V_B averaged over eight frames, estimate from `.noise` (mK rms) | printed | 311 and 126 | | |
 | npn curvature after a 27 °C trim at −20 and 80 °C, drawn sensor (°C) | our own, ±0.3 | +0.02 and +0.04 | −0.14 and +0.29 | +0.21 and −0.25 |
 | Unit ratio drift against 27 °C and 1.2 V, drawn unit sources (ppm) | our own, ±300 | 0 | −5.8 | −8.6 |
 | Sensor settling after a steering edge, to 1 µV (µs) | our own, ≤ 4 | 2.86 | 2.66 | 3.12 |
 | Macro area, bounding box (µm²) | | 126,122 (432.0 × 292.0 µm) | | |
 | Sequencer bench failures and cycles | 0 and ≥ 200 | 0 and 1082 | | |
-| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.017 to −0.007 | | |
-| VBE-mode model against transistors after trim, at −20, 27 and 80 °C (°C) | our own, ±0.2 | −0.033 to 0 | | |
+| Model against transistors after trim, at −20, 27 and 80 °C (°C) | ±0.2 | −0.016 to −0.005 | | |
+| VBE-mode model against transistors after trim, at −20, 27 and 80 °C (°C) | our own, ±0.2 | −0.027 to 0 | | |
 | Sequencer setup and hold slack at the slow and fast corners, 5 % derate (ns) | ≥ 0 | setup 5997.4 and 5998.6, hold 0.39 and 0.10 | | |
 | Sequencer routing and antenna violations, gate-level bench failures | 0 and 0 | 0 and 0 | | |
 | Antenna deck violations on unit_sources, sensor, amp_core and the macro (`make antenna`) | 0 | 0, 0, 0 and 0 | | |

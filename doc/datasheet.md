@@ -125,23 +125,25 @@ Typ is the tt corner. Min and max are the extremes over the three corners below,
 
 The run column names where each figure was made:
 
-- CI is the clean-clone run of `.ci/run` at commit fca8c39 on 2026-12-21, whose whole table is in `doc/results.md`.
+- CI is the clean-clone run of `.ci/run` at commit afeca4d on 2026-12-24, whose whole table is in `doc/results.md`.
 - Sweeps is `make sweeps` at fca8c39 on 2026-12-21, every block from its extraction, in both reading modes.
-- DS is a `signoff sim` run made for this datasheet at commit fca8c39 (one bench, one corner, `-j 1`): the noise bench at ss_cold and ff_hot and the trim bench's smallest step, on the same netlists as CI.
+- DS is a `signoff sim` run made for this datasheet at commit fca8c39 (one bench, one corner, `-j 1`): the noise bench at ss_cold and ff_hot and the trim bench's smallest step, on the same netlists as CI then.
+
+The layout at fca8c39 differs from afeca4d's only in the trim array's Metal5 vss strips, which stood 0.21 µm from the unit plates there and stand 0.24 µm from them now. Between CI at the two commits the errors after trim at each point moved by at most 0.003 °C in the ΔVBE reading and 0.009 °C in the VBE mode. Sweeps and DS were not run again at afeca4d.
 
 The netlist column says what was simulated. Extracted means every block that the bench holds is simulated from its layout extraction (capacitance only), with the top level from its schematic and the top-level wire estimates. Flat means the whole macro extracted from its layout.
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Run | Netlist |
 |---|---|---|---|---|---|---|---|
-| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.01 | +0.51 (ff_hot, code 12, see notes) | °C | CI | extracted |
+| Error after trim | trim at 27 °C and 1.2 V, read at −20, 27 and 80 °C and at 1.08 and 1.32 V | −0.18 (ss_cold) | −0.03 to +0.005 | +0.51 (ff_hot, code 12, see notes) | °C | CI | extracted |
 | Error after trim, every degree | the model's own trim at 27 °C and 1.2 V, read from −20 to 80 °C in 1 °C steps at 1.08, 1.2 and 1.32 V | −0.18 (ss_cold) | −0.04 to +0.01 | +0.51 (ff_hot, code 12, see notes) | °C | Sweeps | model |
 | VBE mode's error after its trim, every degree | as above, the model's own VBE-mode trim | −0.11 (ff_hot) | −0.02 to +0.02 | +0.17 (ff_hot) | °C | Sweeps | model |
-| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.017 | | −0.007 | °C | CI | model and extracted |
+| Model against transistors after trim | tt, −20, 27 and 80 °C, model taken at the transistors' code | −0.016 | | −0.005 | °C | CI | model and extracted |
 | Error after trim over mismatch | ss_cold, 1.08 V, −20 and 80 °C, 10 samples, each with its own trim | −0.30 (−20 °C) | | +0.73 (80 °C) | °C | Sweeps | model |
 | Mismatch samples within ±1.5 °C after their own trim | ss_cold, 1.08 V, −20 and 80 °C, 10 fixed seeds | 1.0 (ss_cold) | | | share | CI | extracted |
-| Error before trim | code 16, each corner at its own supply and temperature | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | extracted |
-| Error before trim, whole macro | as above, on the macro's flat extraction | −0.85 (ff_hot) | −0.009 | +0.58 (ss_cold) | % | CI | flat |
-| Error before trim, in kelvin | as above, reading minus temperature | −3.01 (ff_hot) | −0.03 | +1.46 (ss_cold) | K | CI | extracted |
+| Error before trim | code 16, each corner at its own supply and temperature | −0.85 (ff_hot) | −0.008 | +0.58 (ss_cold) | % | CI | extracted |
+| Error before trim, whole macro | as above, on the macro's flat extraction | −0.85 (ff_hot) | −0.008 | +0.58 (ss_cold) | % | CI | flat |
+| Error before trim, in kelvin | as above, reading minus temperature | −3.01 (ff_hot) | −0.02 | +1.46 (ss_cold) | K | CI | extracted |
 | Resolution of one reading, 1σ | ten samples averaged, `.noise` estimate over 100 Hz to 300 MHz | 96.2 (ss_cold) | 111.6 | 129.5 (ff_hot) | mK rms | CI at tt, DS at the others | extracted |
 | Input-referred noise density | 50 kHz, one-unit state, chopper static, `.noise` estimate | 28.8 (ss_cold) | 33.3 | 38.8 (ff_hot) | nV/√Hz | CI at tt, DS at the others | extracted |
 | Conversion time | one frame of six clock periods at 50 kHz (seven in the VBE mode) | | 120 (140) | | µs | `rtl/sequencer.sv`, checked by the sequencer bench in CI | RTL |
@@ -154,9 +156,9 @@ The netlist column says what was simulated. Extracted means every block that the
 | Trim range down | code 16 against code 31, 27 °C and 1.2 V | 3.13 (ss_cold) | 3.18 | 3.23 (ff_hot) | % of gain | CI | extracted |
 | Largest trim step | between adjacent codes, as a reading change at 27 °C | 0.668 (ss_cold) | 0.678 | 0.689 (ff_hot) | °C | CI | extracted |
 | Smallest trim step | as above | 0.627 (ss_cold) | 0.635 | 0.645 (ff_hot) | °C | DS | extracted |
-| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.3 (ff_hot) | 9.4 | 11.0 (ss_cold) | µs | CI | extracted |
+| Start-up | from the end of a 10 µs supply ramp, reset released, clock running | 8.3 (ff_hot) | 9.3 | 11.0 (ss_cold) | µs | CI | extracted |
 | Sensor settling | to 1 µV after each steering edge, Cin to a virtual ground | 2.66 (ss_cold) | 2.86 | 3.12 (ff_hot) | µs | CI | extracted |
-| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | −0.29 (ff_hot) | +0.38 | −0.25 (ss_cold) | µV | CI | extracted |
+| Residual offset after one rotation | steering held, chopper clocked, referred to the sensor | −0.22 (ff_hot) | −0.12 | −0.19 (ss_cold) | µV | CI | extracted |
 | Macro area | bounding box, 432.0 × 292.0 µm | | 126,122 | | µm² | CI, and `make layout` at fca8c39 | layout |
 | amp_core area | bounding box, 374.2 × 215.2 µm | | 80,518 | | µm² | CI | layout |
 | unit_sources area | bounding box, 233.6 × 65.6 µm | | 15,324 | | µm² | CI | layout |
@@ -222,19 +224,19 @@ The readings below are those of the trimmed-error bench's trim rotation at code 
 ```python
 from aster_pixel import trim
 
-readings = {"tt": 300.123331, "ss_cold": 302.043018, "ff_hot": 297.818045}
+readings = {"tt": 300.125292, "ss_cold": 302.044370, "ff_hot": 297.819538}
 for corner, reading_k in readings.items():
     code = trim.trim_code(reading_k, reference_k=300.15)
     print(f"{corner:8s} {reading_k:.3f} K  ->  trim code {code}")
 ```
 
 ```
-tt       300.123 K  ->  trim code 16
-ss_cold  302.043 K  ->  trim code 19
-ff_hot   297.818 K  ->  trim code 12
+tt       300.125 K  ->  trim code 16
+ss_cold  302.044 K  ->  trim code 19
+ff_hot   297.820 K  ->  trim code 12
 ```
 
-At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13. `trim_code` maps it to 12.4977 before rounding, 0.0023 of a code or 1.5 mK of reading below the boundary at 297.8196 K, far less than one reading's noise (129.5 mK rms at ff_hot). A die at ff_hot can therefore take either code, depending on the reference's error and on noise. A die at code 13 reads lower by one trim step, which scales with absolute temperature. The ff_hot figures in this datasheet are for code 12, and none was taken at code 13.
+At ff_hot the trim reading lies at the rounding boundary between codes 12 and 13. `trim_code` maps it to 12.49998 before rounding, 0.00002 of a code or 0.015 mK of reading below the boundary at 297.81955 K, far less than one reading's noise (129.5 mK rms at ff_hot). A die at ff_hot can therefore take either code, depending on the reference's error and on noise. A die at code 13 reads lower by one trim step, which scales with absolute temperature. The ff_hot figures in this datasheet are for code 12, and none was taken at code 13.
 
 ## VBE mode
 
@@ -286,7 +288,7 @@ The frames below are the trimmed bench's trim frames at code 16, 27 °C and 1.2 
 ```python
 from aster_pixel import reading, trim, vbe_constants
 
-frames = {"tt": (0.215119, 0.104260), "ss_cold": (0.216495, 0.105579), "ff_hot": (0.213467, 0.103225)}
+frames = {"tt": (0.215121, 0.104258), "ss_cold": (0.216496, 0.105579), "ff_hot": (0.213468, 0.103225)}
 for corner, (v_delta, v_b) in frames.items():
     a, b = trim.vbe_trim(v_delta, v_b, 300.15, vbe_constants)
     kelvin = reading.ratio_temperature(v_delta, v_b, a, b, vbe_constants)
@@ -294,12 +296,12 @@ for corner, (v_delta, v_b) in frames.items():
 ```
 
 ```
-tt       a = 0.331323  b = 0.331292  reads 27.002 C
-ss_cold  a = 0.329217  b = 0.323094  reads 27.002 C
-ff_hot   a = 0.333887  b = 0.338704  reads 27.002 C
+tt       a = 0.331320  b = 0.331298  reads 27.002 C
+ss_cold  a = 0.329216  b = 0.323092  reads 27.002 C
+ff_hot   a = 0.333885  b = 0.338702  reads 27.002 C
 ```
 
-At ss_cold VBE is high (V_B 1.3 % above the design's), so b is below a and the mode reads −1.11 °C before its trim. At ff_hot VBE is low and the mode reads +0.39 °C before it. The 0.002 °C left at 27 °C is the quadratic's residual there.
+At ss_cold VBE is high (V_B 1.3 % above the design's), so b is below a and the mode reads −1.11 °C before its trim. At ff_hot VBE is low and the mode reads +0.40 °C before it. The 0.002 °C left at 27 °C is the quadratic's residual there.
 
 ### Accuracy
 
@@ -307,11 +309,11 @@ The trimmed bench reads both modes from the same two frames (CI, extracted). The
 
 | Error after trim, −20, 27 and 80 °C at 1.08 and 1.32 V (°C) | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| VBE mode, ADC reference at vdd/2 (our own row, ±1.0) | +0.004 to +0.052 | −0.11 to +0.18 | −0.09 to +0.15 |
-| ΔVBE reading, exact reference (the specification's row) | −0.03 to +0.01 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
+| VBE mode, ADC reference at vdd/2 (our own row, ±1.0) | −0.003 to +0.046 | −0.11 to +0.18 | −0.09 to +0.14 |
+| ΔVBE reading, exact reference (the specification's row) | −0.03 to +0.005 | −0.18 to +0.21 | +0.14 to +0.51 at code 12 |
 | ΔVBE reading, ADC reference at vdd/2 | −32.1 to +39.2 | −31.9 to +39.5 | −32.0 to +39.4 |
 
-The VBE mode also meets its stretch row (±0.5 °C) at every corner. Its trim removes the gain error of ΔVBE that the code trim removes in steps, without the code's quantization, which is why it reads closer at ff_hot than the ΔVBE reading. The model's VBE mode agrees with the transistors within 0.033 °C at tt, −20, 27 and 80 °C (row `vbe_model_agreement`).
+The VBE mode also meets its stretch row (±0.5 °C) at every corner. Its trim removes the gain error of ΔVBE that the code trim removes in steps, without the code's quantization, which is why it reads closer at ff_hot than the ΔVBE reading. The model's VBE mode agrees with the transistors within 0.027 °C at tt, −20, 27 and 80 °C (row `vbe_model_agreement`).
 
 ### Resolution
 

@@ -589,3 +589,92 @@ simulations 0.3 to 0.5 each), so the difference is this machine's. The split by 
 | macro | drc | 1 | 40 | 40 |
 | macro | cells | 1 | 4 | 4 |
 | all | | | 4497 | |
+
+
+### The trim array's Metal5 strips
+
+At afeca4d the vss strips of Metal5 between the trim rows stand 0.24 µm from the 2.35 µm unit
+plates, the space that Mn.e asks beside a line wider than 0.39 µm over a run of more than 1 µm; at
+9c23c55 they stood 0.21 µm from them. A space check of the rule's text in KLayout's Python
+(`Region.space_check` at 0.24 µm with a projection over 1 µm, kept where one side is the edge of a
+part wider than 0.39 µm along more than 1 µm, and 0.22 µm beside 0.3 µm on Metal1), run by hand and
+not part of CI, found 128 such spaces on Metal5 in amp_core at 9c23c55 and none on Metal1 to Metal5
+in unit_sources, sensor, amp_core or the macro in the clean clone's GDS at afeca4d. The macro was
+not read at 9c23c55.
+An XOR in KLayout of the macro's GDS built at fca8c39 and at afeca4d differs on Metal5 alone, in
+8 pieces of 17.8 µm² in all, inside the trim array.
+
+The clean-clone `.ci/run` at afeca4d (empty HOME, 8 cores, nothing else running, 2026-12-24) took
+585 s (9 minutes 45 s) with SIGNOFF PASS for all five configurations, the channel's spec check 523 s
+of it, and `make antenna` clean on all four cells. `python3 doc/results.py` on that run wrote
+`doc/results.md`. Against fca8c39's figures the errors after trim at each point moved by at most
+0.003 °C in the ΔVBE reading and 0.009 °C in the VBE mode, the ff_hot trim reading went from
+297.818045 K to 297.819538 K, still code 12 and now 0.015 mK under the 12/13 boundary, and the
+residual offset after a rotation went from +0.38, −0.25 and −0.29 µV to −0.12, −0.19 and −0.22 µV
+(tt, ss_cold, ff_hot). No row, corner, point or sample was dropped. The split by bench and by check,
+from `python3 doc/run_times.py` on the run's folders:
+
+| Configuration | Bench or fault | Runs | Run time (s) | Longest run (s) |
+|---|---|---|---|---|
+| aster_pixel | trimmed | 38 | 2188 | 71 |
+| aster_pixel | stability | 3 | 322 | 178 |
+| aster_pixel | bias_step | 3 | 249 | 95 |
+| aster_pixel | startup | 3 | 247 | 89 |
+| aster_pixel | model | 3 | 244 | 94 |
+| aster_pixel | offset | 3 | 157 | 55 |
+| aster_pixel | drift | 3 | 132 | 47 |
+| aster_pixel | channel | 3 | 96 | 34 |
+| aster_pixel | flow | 1 | 77 | 77 |
+| aster_pixel | r7_ota_gain | 3 | 58 | 21 |
+| aster_pixel | fault steering_polarity | 5 | 58 | 30 |
+| aster_pixel | noise | 1 | 13 | 13 |
+| aster_pixel | trim | 3 | 12 | 4 |
+| aster_pixel | r5_pseudo_resistor | 1 | 10 | 10 |
+| aster_pixel | seq_chopper | 3 | 8 | 3 |
+| aster_pixel | bias_ratio | 3 | 7 | 3 |
+| aster_pixel | fault rx_length | 5 | 4 | 3 |
+| aster_pixel | cells | 3 | 3 | 2 |
+| aster_pixel | seq_cosim_check | 3 | 2 | 1 |
+| aster_pixel | fault vbe_chop_order | 2 | 1 | 1 |
+| aster_pixel | fault hold_early | 2 | 1 | 1 |
+| aster_pixel | r1_ideality | 3 | 1 | 0 |
+| aster_pixel | sequencer | 1 | 0 | 0 |
+| amp_core | stability | 3 | 375 | 197 |
+| amp_core | drc | 1 | 28 | 28 |
+| amp_core | fault cin_top_plate | 2 | 14 | 13 |
+| amp_core | cells | 1 | 1 | 1 |
+| unit_sources | bias_ratio | 3 | 18 | 10 |
+| unit_sources | drc | 1 | 14 | 14 |
+| unit_sources | cells | 1 | 1 | 1 |
+| sensor | drc | 1 | 11 | 11 |
+| sensor | r1_ideality | 3 | 9 | 4 |
+| sensor | fault rx_length | 5 | 5 | 3 |
+| sensor | cells | 1 | 1 | 1 |
+| macro | channel | 3 | 98 | 37 |
+| macro | drc | 1 | 46 | 46 |
+| macro | cells | 1 | 4 | 4 |
+| all | | | 4515 | |
+
+| Configuration | Check | Wall-clock time (s) |
+|---|---|---|
+| aster_pixel | spec | 523 |
+| aster_pixel | faults | 30 |
+| amp_core | drc | 28 |
+| amp_core | lvs | 2 |
+| amp_core | pex | 2 |
+| amp_core | spec | 198 |
+| amp_core | faults | 13 |
+| unit_sources | drc | 14 |
+| unit_sources | lvs | 2 |
+| unit_sources | pex | 2 |
+| unit_sources | spec | 12 |
+| sensor | drc | 12 |
+| sensor | lvs | 1 |
+| sensor | pex | 1 |
+| sensor | spec | 5 |
+| sensor | faults | 3 |
+| macro | drc | 47 |
+| macro | lvs | 5 |
+| macro | pex | 4 |
+| macro | lef | 1 |
+| macro | spec | 66 |
